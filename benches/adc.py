@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Whole converter in ngspice with the sequencer in d_cosim (Icarus).
+
+Run by signoff as the adc and power benches. Reads the corner from the
+SIGNOFF_* environment, writes its deck and log into SIGNOFF_DIR and prints
+its figures as `name = value` lines.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from signet_sar import linearity  # noqa: E402
+
+PERIOD_NS = 62.5
+RESET_CLOCKS = 4
+CAL_CLOCKS = 110
+CONVERSION_CLOCKS = 16
+LSB_FRACTION = 2 / 1024
+SOURCE_OHMS = 500
+
+# fraction of full scale, input common mode in volts
+DC_POINTS = [
+    (-0.95, 0.75), (-0.5, 0.75), (-0.25, 0.75), (-LSB_FRACTION, 0.75),
+    (LSB_FRACTION, 0.75), (0.25, 0.75), (0.5, 0.75), (0.95, 0.75),
+    (0.5, 0.65), (-0.5, 0.85),
+]
+POWER_POINTS = [(0.3, 0.75), (-0.7, 0.75), (0.9, 0.75), (-0.1, 0.75)]
+
+# extra units that the errors case adds to each side's array, and the words they must give
+PLANTED_UNITS = {7: 3, 8: 6, 10: 5}
+PLANTED_WORDS = {7: 3, 8: 6, 9: 0, 10: 5}
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MAX_STEP_NS = 2
+
+LOGIC_OUTPUTS = (
+    [f"hi{i}" for i in range(12, -1, -1)]
+    + [f"lo{i}" for i in range(12, -1, -1)]
+    + ["sample_in", "sample_top", "pump"]
+    + [f"data{i}" for i in range(9, -1, -1)]
+    + ["valid", "ready", "cal_fault"]
+)
+ANALOG_CONTROLS = [f"hi{i}" for i in range(13)] + [f"lo{i}" for i in range(13)] + ["sample_in", "sample_top", "pump"]
+
+
+def environment():
+    env = os.environ
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not env.get(name)]
+    if missing:
+        raise SystemExit(f"adc bench: missing {', '.join(missing)}")
+    return {
+        "dir": Path(env["SIGNOFF_DIR"]),
+        "header": env["SIGNOFF_HEADER"],
+        "netlist": env["SIGNOFF_NETLIST"],
+        "vdd": float(env["SIGNOFF_VDD"]),
+        "vref": float(env.get("SIGNOFF_VREF", "1.5")),
+        "ibias": float(env.get("SIGNOFF_IBIAS", "10e-6")),
+        "start": int(float(env.get("SIGNOFF_START") or 0)),
+        "corner": env.get("SIGNOFF_CORNER", "?"),
+        "seed": env.get("SIGNOFF_SEED", ""),
+        "errors": int(float(env.get("SIGNOFF_ERRORS") or 0)),
+    }
+
+
+def compile_logic(folder):
+    target = folder / "adc_logic.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl/sar_logic.sv"), str(ROOT / "benches/adc_logic.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit(f"adc bench: iverilog failed\n{result.stdout}{result.stderr}")
+    return target
+
+
+def input_sources(points, vref, ready_ns):
+    """PWL sources for VIP and VIN: point j is applied half a conversion before conversion j."""
+    times_p, times_n = [], []
+    ramp = 5.0
+
+    def levels(fraction, common_mode):
+        differential = fraction * vref
+        return common_mode + differential / 2, common_mode - differential / 2
+
+    first_p, first_n = levels(*points[0])
+    times_p.append((0.0, first_p))
+    times_n.append((0.0, first_n))
+    for index, point in enumerate(points[1:], start=1):
+        change = ready_ns + (index * CONVERSION_CLOCKS - CONVERSION_CLOCKS // 2) * PERIOD_NS
+        previous_p, previous_n = levels(*points[index - 1])
+        level_p, level_n = levels(*point)
+        times_p += [(change, previous_p), (change + ramp, level_p)]
+        times_n += [(change, previous_n), (change + ramp, level_n)]
+
+    def pwl(pairs):
+        return " ".join(f"{t:.3f}n {v:.6f}" for t, v in pairs)
+
+    return pwl(times_p), pwl(times_n)
+
+
+def start_conditions(start, vdd):
+    level = vdd if start else 0.0
+    nodes = ["xcore.topp", "xcore.topn"]
+    nodes += [f"xcore.bp{i}" for i in range(11)] + [f"xcore.bn{i}" for i in range(11)]
+    nodes += ["xcore.bppa", "xcore.bppb", "xcore.bnpa", "xcore.bnpb", "xcore.bpd", "xcore.bnd"]
+    nodes += [f"xcore.{name}" for name in core_state_nodes()]
+    return "\n".join(f".ic v({node})={level}" for node in nodes)
+
+
+def core_state_nodes():
+    """Nodes inside the blocks that hold state at power-up, read from sar_core's own list."""
+    text = (ROOT / "spice/sar_core.spice").read_text()
+    nodes = []
+    for line in text.splitlines():
+        match = re.match(r"\*\s*state:\s*(.+)", line.strip())
+        if match:
+            nodes += match.group(1).split()
+    return nodes
+
+
+def core_netlist(settings):
+    """sar_core as it is, or a copy with units added to b7, b8 and b10 of both arrays."""
+    source = ROOT / "spice/sar_core.spice"
+    if not settings["errors"]:
+        return source
+    extra = []
+    for bit, units in PLANTED_UNITS.items():
+        for side in ("p", "n"):
+            for unit in range(units):
+                extra.append(f"xplanted_{side}{bit}_{unit} top{side} b{side}{bit} cdac_u1")
+    text = source.read_text()
+    if ".ends sar_core" not in text:
+        raise SystemExit("adc bench: sar_core has no .ends line")
+    text = text.replace(".ends sar_core", "\n".join(extra) + "\n.ends sar_core")
+    copy = settings["dir"] / "sar_core_errors.spice"
+    copy.write_text(text)
+    return copy
+
+
+def deck(settings, vvp, points, stop_ns):
+    vdd = settings["vdd"]
+    vref = settings["vref"]
+    ready_ns = reset_release_ns() + CAL_CLOCKS * PERIOD_NS
+    vip, vin = input_sources(points, vref, nominal_ready_ns())
+    analog = " ".join(f"d_{name}" for name in ANALOG_CONTROLS)
+    buffered = " ".join(f"b_{name}" for name in ANALOG_CONTROLS)
+    digital = " ".join(f"~d_{name}" if name in ANALOG_CONTROLS else f"d_{name}" for name in LOGIC_OUTPUTS)
+    buffers = "\n".join(
+        f"xout_{name} b_{name} 0 0 vdd_logic vdd_logic {name} sky130_fd_sc_hd__inv_1" for name in ANALOG_CONTROLS
+    )
+    core_controls = " ".join([f"hi{i}" for i in range(13)] + [f"lo{i}" for i in range(13)])
+    release = reset_release_ns()
+    return f"""signet-sar whole converter, corner {settings['corner']}, start {settings['start']}
+.include {settings['header']}
+.include {settings['netlist']}
+.include {core_netlist(settings)}
+.include {STDCELLS}
+
+* supplies
+vdd vdd 0 {vdd}
+vdd_logic vdd_logic 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref_l 1
+lref vref_l vref 1n
+vbias_supply vbias_supply 0 {vdd}
+ibias vbias_supply ibias {settings['ibias']}
+
+* inputs through the source impedance
+vip_source vip_source 0 pwl({vip})
+vin_source vin_source 0 pwl({vin})
+rip vip_source vip {SOURCE_OHMS}
+rin vin_source vin {SOURCE_OHMS}
+
+* clock and reset
+vclk clk_source 0 pulse(0 {vdd} 10n 0.2n 0.2n {PERIOD_NS / 2 - 0.2}n {PERIOD_NS}n)
+rclk clk_source clk 50
+vrst rst_n 0 pwl(0 0 {release}n 0 {release + 0.2}n {vdd})
+
+* sequencer
+abits [clk rst_n comp] [d_clk d_rst_n d_comp] to_digital
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+alogic [d_clk d_rst_n d_comp] [{digital}] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3n
+alevels [{analog}] [{buffered}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+
+* output cells of the sequencer, fed inverted so that each ends in a kit inverter
+{buffers}
+
+* converter
+xcore vdd 0 vref ibias vip vin clk sample_in sample_top pump {core_controls} comp sar_core
+
+{start_conditions(settings['start'], vdd)}
+
+.control
+tran 1n {stop_ns}n 0 {MAX_STEP_NS}n
+meas tran i_vdd avg i(vdd) from={ready_ns}n to={stop_ns}n
+meas tran i_vref avg i(vref_source) from={ready_ns}n to={stop_ns}n
+meas tran v_ibias avg v(ibias) from={ready_ns}n to={stop_ns}n
+echo "signet supply $&i_vdd $&i_vref $&v_ibias"
+.endc
+.end
+"""
+
+
+def reset_release_ns():
+    return 10 + RESET_CLOCKS * PERIOD_NS + 20
+
+
+def nominal_ready_ns():
+    """The edge that ends calibration: the synchroniser's first edge counts as clock 1."""
+    release = reset_release_ns()
+    edges = (release + (CAL_CLOCKS - 1) * PERIOD_NS - 10) / PERIOD_NS
+    return 10 + int(edges + 0.999) * PERIOD_NS
+
+
+def parse_log(text):
+    codes = [(int(m.group(1)), float(m.group(2))) for m in re.finditer(r"signet code (\d+) at ([\d.]+) ns", text)]
+    ready = re.search(r"signet ready at ([\d.]+) ns", text)
+    words = re.search(r"signet words (-?\d+) (-?\d+) (-?\d+) (-?\d+) fault (\d+)", text)
+    supply = re.search(r"signet supply (\S+) (\S+) (\S+)", text)
+    return codes, ready, words, supply
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--power", action="store_true", help="the power bench: a few conversions, supply figures only")
+    args = parser.parse_args()
+
+    settings = environment()
+    folder = settings["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = compile_logic(folder)
+    points = POWER_POINTS if args.power else DC_POINTS
+    stop_ns = nominal_ready_ns() + (len(points) * CONVERSION_CLOCKS + 1) * PERIOD_NS
+    (folder / "adc.sp").write_text(deck(settings, vvp, points, stop_ns))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    with open(folder / "adc.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    log = (folder / "adc.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        print(log[-3000:])
+        raise SystemExit("adc bench: ngspice failed")
+
+    codes, ready, words, supply = parse_log(log)
+    if not ready or not words or not supply:
+        raise SystemExit("adc bench: the log has no ready time, words or supply currents")
+    ready_ns = float(ready.group(1))
+    cal_clocks = (ready_ns - reset_release_ns()) / PERIOD_NS
+    print(f"cal_clocks = {int(cal_clocks + 0.999)}")
+    print(f"cal_fault = {int(words.group(5))}")
+    measured = {bit: int(words.group(index + 1)) for index, bit in enumerate((7, 8, 9, 10))}
+    for bit, word in measured.items():
+        print(f"word_b{bit} = {word}")
+    if settings["errors"]:
+        print(f"word_error_codes = {max(abs(measured[bit] - PLANTED_WORDS[bit]) for bit in measured)}")
+
+    i_vdd, i_vref, v_ibias = (float(x) for x in supply.groups())
+    analog_uw = (-i_vdd * settings["vdd"] - i_vref * settings["vref"] + v_ibias * settings["ibias"]) * 1e6
+    print(f"i_vdd_ua = {-i_vdd * 1e6:.3f}")
+    print(f"i_vref_ua = {-i_vref * 1e6:.3f}")
+    print(f"analog_uw = {analog_uw:.2f}")
+
+    if abs(ready_ns - nominal_ready_ns()) > 1:
+        raise SystemExit(f"adc bench: ready came at {ready_ns} ns, not at {nominal_ready_ns()} ns as the input schedule assumes")
+    if args.power:
+        print("note: total_uw needs the logic power from the flow, which is not built yet; only analog_uw is printed")
+        return 0
+
+    converted = [code for code, at in codes if at > ready_ns]
+    print("codes " + " ".join(str(c) for c in converted))
+    if len(converted) < len(points):
+        raise SystemExit(f"adc bench: {len(converted)} codes after ready, expected {len(points)}")
+    dc = [linearity.DcPoint(f, cm, c) for (f, cm), c in zip(points, converted)]
+    for number, point in enumerate(dc, start=1):
+        print(f"code{number} = {point.code}")
+    try:
+        print(f"line_error_lsb = {linearity.line_error_lsb(dc, LSB_FRACTION):.3f}")
+        window = linearity.window_errors_lsb(dc)
+        print(f"window_low_error_lsb = {window['low']:.3f}")
+        print(f"window_high_error_lsb = {window['high']:.3f}")
+    except linearity.MeasurementError as error:
+        print(f"note: no line error: {error}")
+    print("note: the model is not built yet, so model_error_lsb is not computed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

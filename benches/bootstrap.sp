@@ -1,0 +1,134 @@
+bootstrap with a full-scale input step every conversion, pump and tracking as in conversion
+
+.param period=62.5n edge=0.2n
+.param tstart=10n
+
+.subckt front_side vdd vref ip in track pump sample hi lo dummy_lo hold_a
+xbootp vdd 0 track pump ip gatep bootstrap
+xbootn vdd 0 track pump in gaten bootstrap
+xdp10 vdd 0 vref ip gatep hi lo bp10 driver wsw=16 wp=8 wn=2
+xdp9 vdd 0 vref ip gatep hi lo bp9 driver wsw=8 wp=4 wn=1
+xdp8 vdd 0 vref ip gatep hi lo bp8 driver wsw=4 wp=2 wn=0.5
+xdp7 vdd 0 vref ip gatep hi lo bp7 driver wsw=2 wp=1 wn=0.42
+xdp6 vdd 0 vref ip gatep hi lo bp6 driver wsw=1 wp=1 wn=0.42
+xdp5 vdd 0 vref ip gatep hi lo bp5 driver wsw=0.5 wp=0.5 wn=0.42
+xdp4 vdd 0 vref ip gatep hi lo bp4 driver
+xdp3 vdd 0 vref ip gatep hi lo bp3 driver
+xdp2 vdd 0 vref ip gatep hi lo bp2 driver
+xdp1 vdd 0 vref ip gatep hi lo bp1 driver
+xdp0 vdd 0 vref ip gatep hi lo bp0 driver
+xdpd vdd 0 vref ip gatep 0 dummy_lo bpd driver
+xdpa vdd 0 vref ip 0 hold_a 0 bpa driver wsw=0.42 wp=1 wn=0.42
+xdpb vdd 0 vref ip 0 0 hold_a bpb driver wsw=0.42 wp=1 wn=0.42
+xdacp topp bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd 0 cdac
+xdn10 vdd 0 vref in gaten lo hi bn10 driver wsw=16 wp=8 wn=2
+xdn9 vdd 0 vref in gaten lo hi bn9 driver wsw=8 wp=4 wn=1
+xdn8 vdd 0 vref in gaten lo hi bn8 driver wsw=4 wp=2 wn=0.5
+xdn7 vdd 0 vref in gaten lo hi bn7 driver wsw=2 wp=1 wn=0.42
+xdn6 vdd 0 vref in gaten lo hi bn6 driver wsw=1 wp=1 wn=0.42
+xdn5 vdd 0 vref in gaten lo hi bn5 driver wsw=0.5 wp=0.5 wn=0.42
+xdn4 vdd 0 vref in gaten lo hi bn4 driver
+xdn3 vdd 0 vref in gaten lo hi bn3 driver
+xdn2 vdd 0 vref in gaten lo hi bn2 driver
+xdn1 vdd 0 vref in gaten lo hi bn1 driver
+xdn0 vdd 0 vref in gaten lo hi bn0 driver
+xdnd vdd 0 vref in gaten 0 dummy_lo bnd driver
+xdna vdd 0 vref in 0 0 hold_a bna driver wsw=0.42 wp=1 wn=0.42
+xdnb vdd 0 vref in 0 hold_a 0 bnb driver wsw=0.42 wp=1 wn=0.42
+xdacn topn bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd 0 cdac
+xvcm vdd 0 vref sample topp topn vcm
+.ends front_side
+
+* supplies
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref_l 1
+lref vref_l vref 1n
+xdecap vref 0 decap
+
+* inputs through the source impedance, swapped in the middle of every conversion
+vip_source ip_source 0 pulse(1.5 0 {tstart+8*period} 5n 5n {16*period-5n} {32*period})
+vin_source in_source 0 pulse(0 1.5 {tstart+8*period} 5n 5n {16*period-5n} {32*period})
+rip ip_source ip 500
+rin in_source in 500
+
+* sequencer outputs: track on clocks 0 to 2.5, top switches on clocks 0 and 1, pump high on
+* odd clocks 3 to 13, drivers from clock 3 at the code of the sample (full scale, then zero)
+vtrack track_source 0 pulse(0 {vdd} {tstart} {edge} {edge} {2.5*period-edge} {16*period})
+vsample sample_source 0 pulse(0 {vdd} {tstart} {edge} {edge} {2*period-edge} {16*period})
+vhi hi_source 0 pulse(0 {vdd} {tstart+3*period} {edge} {edge} {13*period-edge} {32*period})
+vlo lo_source 0 pulse(0 {vdd} {tstart+19*period} {edge} {edge} {13*period-edge} {32*period})
+vdummy dummy_source 0 pulse(0 {vdd} {tstart+3*period} {edge} {edge} {13*period-edge} {16*period})
+vpump pump_source 0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0
++ {5*period} 0 {5*period+edge} {vdd} {6*period} {vdd} {6*period+edge} 0
++ {7*period} 0 {7*period+edge} {vdd} {8*period} {vdd} {8*period+edge} 0
++ {9*period} 0 {9*period+edge} {vdd} {10*period} {vdd} {10*period+edge} 0
++ {11*period} 0 {11*period+edge} {vdd} {12*period} {vdd} {12*period+edge} 0
++ {13*period} 0 {13*period+edge} {vdd} {14*period} {vdd} {14*period+edge} 0 {16*period} 0) td={tstart} r=0
+vhold hold_source 0 {vdd}
+rtrack track_source track 100
+rsample sample_source sample 100
+rhi hi_source hi 100
+rlo lo_source lo 100
+rdummy dummy_source dummy_lo 100
+rpump pump_source pump 100
+rhold hold_source hold_a 100
+
+* two converters: in xs0 the P-side state nodes start at 0 V and the N side at VDD, in xs1 the reverse
+xs0 vdd vref ip in track pump sample hi lo dummy_lo hold_a front_side
+xs1 vdd vref ip in track pump sample hi lo dummy_lo hold_a front_side
+
+.ic v(xs0.xbootp.top)=0 v(xs0.xbootp.bottom)=0 v(xs0.xbootp.pump_a)=0 v(xs0.xbootp.pump_b)=0 v(xs0.gatep)=0
++ v(xs0.xbootn.top)={vdd} v(xs0.xbootn.bottom)={vdd} v(xs0.xbootn.pump_a)={vdd} v(xs0.xbootn.pump_b)={vdd} v(xs0.gaten)={vdd}
++ v(xs0.xvcm.vcm)=0 v(xs0.topp)=0 v(xs0.topn)=0
+.ic v(xs1.xbootp.top)={vdd} v(xs1.xbootp.bottom)={vdd} v(xs1.xbootp.pump_a)={vdd} v(xs1.xbootp.pump_b)={vdd} v(xs1.gatep)={vdd}
++ v(xs1.xbootn.top)=0 v(xs1.xbootn.bottom)=0 v(xs1.xbootn.pump_a)=0 v(xs1.xbootn.pump_b)=0 v(xs1.gaten)=0
++ v(xs1.xvcm.vcm)={vdd} v(xs1.topp)={vdd} v(xs1.topn)={vdd}
+
+.options reltol=1e-4
+.control
+save v(ip) v(ip_source) v(in_source) v(xs0.bn10) v(xs1.bn10) v(xs0.gatep) v(xs1.gatep) v(xs0.bp10) v(xs1.bp10) v(xs0.xbootp.top) v(xs0.xbootp.pump_b)
+tran 0.1n 4.2u 0 0.5n
+
+let source0 = (v(ip) gt v(xs0.bp10)) * v(ip) + (v(ip) le v(xs0.bp10)) * v(xs0.bp10)
+let source1 = (v(ip) gt v(xs1.bp10)) * v(ip) + (v(ip) le v(xs1.bp10)) * v(xs1.bp10)
+let vgs0 = v(xs0.gatep) - source0
+let vgs1 = v(xs1.gatep) - source1
+* a single side also carries the common-mode recovery of vcm, which the differential error cancels
+let error0 = 1000 * (v(ip_source) - v(xs0.bp10))
+let error1 = 1000 * (v(ip_source) - v(xs1.bp10))
+let diff0 = 1000 * (v(ip_source) - v(in_source) - v(xs0.bp10) + v(xs0.bn10))
+let diff1 = 1000 * (v(ip_source) - v(in_source) - v(xs1.bp10) + v(xs1.bn10))
+
+* last tracking phase, from 10 ns after TRACK rises
+let period = 62.5n
+let last = 10n + 4 * 16 * period
+let from = last + 10n
+let sampled = last + 2 * period
+let opened = last + 2.5 * period - 0.3n
+let pump_from = last - 4 * period
+meas tran vgs_start0 min vgs0 from=$&from to=$&opened
+meas tran vgs_start1 min vgs1 from=$&from to=$&opened
+meas tran sample_error0 find error0 at=$&sampled
+meas tran sample_error1 find error1 at=$&sampled
+meas tran sample_diff0 find diff0 at=$&sampled
+meas tran sample_diff1 find diff1 at=$&sampled
+meas tran open_error0 find error0 at=$&opened
+meas tran open_error1 find error1 at=$&opened
+meas tran top_hold find v(xs0.xbootp.top) at=$&last
+meas tran pump_high max v(xs0.xbootp.pump_b) from=$&pump_from to=$&last
+
+let vgs_track_v = (vgs_start0 lt vgs_start1) * vgs_start0 + (vgs_start0 ge vgs_start1) * vgs_start1
+let settle_error_mv = (abs(open_error0) gt abs(open_error1)) * abs(open_error0) + (abs(open_error0) le abs(open_error1)) * abs(open_error1)
+let sample_error_mv = (abs(sample_error0) gt abs(sample_error1)) * abs(sample_error0) + (abs(sample_error0) le abs(sample_error1)) * abs(sample_error1)
+echo "vgs_track_v = $&vgs_track_v"
+echo "settle_error_mv = $&settle_error_mv"
+echo "sample_error_mv = $&sample_error_mv"
+let sample_diff_mv = (abs(sample_diff0) gt abs(sample_diff1)) * abs(sample_diff0) + (abs(sample_diff0) le abs(sample_diff1)) * abs(sample_diff1)
+echo "sample_diff_mv = $&sample_diff_mv"
+echo "vgs_start0_v = $&vgs_start0"
+echo "vgs_start1_v = $&vgs_start1"
+echo "c3_top_hold_v = $&top_hold"
+echo "pump_high_v = $&pump_high"
+.endc
+.end

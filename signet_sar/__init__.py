@@ -1,0 +1,1 @@
+"""Measurements and bench helpers of signet-sar."""

@@ -1,0 +1,63 @@
+# Design failures
+
+Each failure met while designing, with its cause and the fix. Figures are from the
+schematic unless a note says otherwise.
+
+## Comparator
+
+**Preamplifier tail at 68 uA instead of 40 uA.** With L = 0.5 um (gm/gds about 27) the
+four-to-one mirror was far off, because the bias unit and the tail sit at different
+source-drain voltages. Both now use L = 1 um.
+
+**Preamplifier gain of 5.8 instead of 8.** A 64/0.5 input pair shunted the 30 kohm loads
+with its own output resistance. A 100/1 pair (gm/gds about 70) gives a gain of 8.05 at tt.
+
+**Gain of 1.0 at ff, 105 C, high resistors, inputs at 0.51 V.** The lvt pair entered
+triode, because its threshold is about 0.1 V when hot and the high resistors lifted the
+outputs to 0.77 V. The pair's wells are now tied to VDD, so the body effect lifts the
+tail (gain 7.3 at that crossing), and the tail was widened to stay saturated at ss,
+-40 C.
+
+**"Timestep too small" at source breakpoints in the comparator bench.** Ideal bench
+sources drove bare gates through 500 ohm, and the default abstol of 1 pA was too tight
+for the supply currents. The clock and precharge gate nets carry 20 fF of estimated wire
+and the deck sets abstol to 1e-10.
+
+**First noise figure of 4 mV.** The deck took a square root of onoise_total, which
+ngspice already reports as an rms value. The figure is now onoise_total divided by the
+gain.
+
+**The 1 mV test step arrived as 0.95 mV.** The preamplifier's gate capacitance (about
+0.36 pF a side) lowers the series-capacitor division. The bench corrects the step for it
+and prints the applied difference as input_mv.
+
+**A failed measure voided the run under the planted fault.** The bench now looks for the
+COMP crossing only when COMP was low before and high after the decision, and otherwise
+prints resolve_ns = 1000, so a wrong decision shows as a miss.
+
+## Sequencer
+
+**Wrong words with no wait before calibration.** With WAIT_CLOCKS = 0 the first
+measurement ran with the drivers still in their reset state. State A is now also loaded
+in measurement clocks 0 and 1.
+
+**Forward result zero-extended.** The reverse difference took an unsigned part-select of
+the stored forward result. Every operand of that arithmetic is now sized and signed. It
+was found by reading, before simulation.
+
+**Icarus rejected constant part-selects in always_comb.** They were moved into
+continuous assignments.
+
+**Pump move flagged before the first reset.** The bench monitor ran while every register
+was unknown. The monitors now start at the first reset.
+
+**Two bench gaps.** Runs of deliberately broken copies of the RTL outside the tree showed
+that negative saturation and the reset of sample_in were not tested. The bench gained an
+eps_7 = -70 case and a reset during tracking.
+
+## Whole converter
+
+**The adc bench took over 25 CPU minutes.** The transient's output step of 0.2 ns also
+capped the internal step, so every clock took over 300 time points. The bench now runs
+with a maximum step of 2 ns, which roughly halves the time points, and ends each logic
+output in one kit inverter rather than a buffer.
