@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module sar_logic #(parameter int WAIT_CLOCKS = 12) (
+module sar_logic #(parameter int WAIT_CLOCKS = 16) (
   input  logic        clk, rst_n, comp,
   output logic [12:0] hi, lo,
   output logic        sample_in, sample_top, pump,

@@ -1,1 +1,1 @@
-"""Measurements and bench helpers of signet-sar."""
+"""Measurements of the signet-sar benches."""

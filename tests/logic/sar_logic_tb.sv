@@ -4,7 +4,7 @@ module sar_logic_tb;
 
   localparam real PERIOD = 62.5;
   localparam real VREF = 1.5;
-  localparam int  WAIT_CLOCKS = 12;
+  localparam int  WAIT_CLOCKS = 16;
   localparam int  CAL_CLOCKS = 2 + WAIT_CLOCKS + 96;
   localparam int  CLOCK_LIMIT = 200;
   localparam logic [41:0] RESET_VALUES = {13'h0000, 13'h1fff, 1'b0, 1'b1, 1'b0, 10'd0, 1'b0, 1'b0, 1'b0};

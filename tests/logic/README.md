@@ -18,7 +18,7 @@ The sequencer, rtl/sar_logic.sv, runs the conversion and the power-up calibratio
 | ready | out | 1 | end of calibration, held until reset |
 | cal_fault | out | 1 | range or saturation fault of calibration, held until reset |
 
-The parameter WAIT_CLOCKS (default 12) sets the wait before the first measurement. On the P side a weight is at VREF while hi is 1 and at ground while lo is 1. The two are never 1 together, and both are 0 only for the sampling weights while tracking. In the d_cosim vectors of ngspice the bits of hi, lo and data are listed from the highest index down, as declared.
+The parameter WAIT_CLOCKS (default 16) sets the wait before the first measurement. On the P side a weight is at VREF while hi is 1 and at ground while lo is 1. The two are never 1 together, and both are 0 only for the sampling weights while tracking. In the d_cosim vectors of ngspice the bits of hi, lo and data are listed from the highest index down, as declared.
 
 During reset the outputs are sample_top = 1, lo = all ones and every other output 0.
 
@@ -42,7 +42,7 @@ The raw code is R = Σ b_i 2^i + 64 (p_A + p_B − 1), from −64 to 2111. The w
 
 ## Calibration
 
-Calibration starts on the second clock after reset release and waits WAIT_CLOCKS clocks with the top plates at VCM and the drivers in state A of the first measurement. Eight measurements of 12 clocks follow in the order b7 forward, b7 reverse, b8 forward and so on to b10 reverse. sample_in stays low throughout, and pump toggles on every clock except the last one of calibration, where it is low. ready rises on the edge that takes the last b0, which is also clock 0 of the first conversion, so calibration ends 2 + WAIT_CLOCKS + 96 clocks after reset release (110 at the default).
+Calibration starts on the second clock after reset release and waits WAIT_CLOCKS clocks with the top plates at VCM and the drivers in state A of the first measurement. Eight measurements of 12 clocks follow in the order b7 forward, b7 reverse, b8 forward and so on to b10 reverse. sample_in stays low throughout, and pump toggles on every clock except the last one of calibration, where it is low. ready rises on the edge that takes the last b0, which is also clock 0 of the first conversion, so calibration ends 2 + WAIT_CLOCKS + 96 clocks after reset release (114 at the default).
 
 | Measurement clock | Drivers |
 |---|---|
@@ -79,7 +79,7 @@ Two more sequencers, with WAIT_CLOCKS = 0 and 22, run beside the main one on ide
 
 | Case | Check |
 |---|---|
-| 1 ideal | ideal arrays and no offset give words of 0, no fault, 110 calibration clocks (98 and 120 for the other two sequencers) and the ideal code at 81 DC inputs across full scale |
+| 1 ideal | ideal arrays and no offset give words of 0, no fault, 114 calibration clocks (98 and 120 for the other two sequencers) and the ideal code at 81 DC inputs across full scale |
 | 2 offset | offset 0.9 raw code and ε_8 = 0.2 give every measurement and word exactly |
 | 3 errors | b7 +3, b8 −5, b9 +7, b10 −4 units, then the same with the signs swapped, give every word and the code at 13 DC inputs exactly and within 0.5 LSB of the balance point, while the same bits without the words or with the words subtracted are off by more than 0.5 LSB |
 | 4 saturation | ε_7 = 70 and ε_7 = −70 saturate delta10 and set cal_fault, ε_10 = 130 puts both b10 results at the ends of their range and sets cal_fault |
