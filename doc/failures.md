@@ -55,6 +55,34 @@ was unknown. The monitors now start at the first reset.
 that negative saturation and the reset of sample_in were not tested. The bench gained an
 eps_7 = -70 case and a reset during tracking.
 
+## Sampling front end
+
+**VREF decoupling of 10 pF instead of 100 pF.** The gate-oxide capacitors were written in
+d-g-s-b order with the gate on VSS. The gate now goes to VREF.
+
+**No model for a 30 um long pfet_01v8_lvt.** The kit bins stop at L = 20 um, so the VCM
+decoupling uses L = 15 um.
+
+**Bench arithmetic read as redirection.** Inside .control, `>` in a let was taken as a file
+redirection, and .param values could not be read. The benches use gt and le, and let
+values.
+
+**DAC residue of 0.48 raw code at tt in the settling bench.** Charge leaked off a top plate
+sitting at -0.24 V, because the bench connected the top plates only after start, so VCM
+collapsed through the divider. SAMPLE is now high from the start of the bench, and the
+divider and its decoupling were resized.
+
+**Top plates charged too slowly at ss.** Standard-threshold top-plate switches had under
+0.1 V of overdrive with their source at 0.6 V. They are lvt devices again.
+
+**Bootstrap bench dragged VCM by 3.2 mV.** The bottom plates were held 1.28 V away from the
+sample, which pulled a top plate below ground. The bench now holds the previous sample's
+code and steps the input by full scale each conversion.
+
+**VCM 58 mV off at ss after a wait of 12 clocks from start 1.** The divider needs about
+1 us to bring the top plates down from VDD at ss, so the sequencer now waits 16 clocks
+before the first measurement (calibration takes 114 clocks).
+
 ## Whole converter
 
 **The adc bench took over 25 CPU minutes.** The transient's output step of 0.2 ns also
