@@ -17,7 +17,7 @@ tables:
 	$(PYTHON) tables/sweep.py
 
 adc:
-	signoff sim $(CONFIG) adc --corner tt
+	signoff sim $(CONFIG) adc --corner tt --samples 0 --at start=0 --out build/signoff/adc_tt
 
 unit: setup
 	$(VENV)/bin/python -m pytest -q tests

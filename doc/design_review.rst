@@ -60,8 +60,10 @@ still missing is listed in signoff/pending.
      - serious
      - Settling of the pair and b6 to b0 steps is measured on transistors with the real
        VREF path.
-     - dac_settling bench at every corner, row dac_settling. Feeding the residue into
-       the model is pending with the model.
+     - dac_settling bench at every corner, row dac_settling (top plates at the latch
+       instant, with the VREF path). The preamplifier's own recovery is in the
+       comparator bench, which resolves 1 mV right after a full-scale step. Feeding the
+       residue into the model is pending with the model.
    * - Every row passes with the calibration dead or its sign reversed, because the
        unit mismatch alone leaves only about 0.2 LSB uncorrected.
      - serious

@@ -22,7 +22,30 @@ before rounding to 10 bits.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no layout is drawn
+yet), from the run of `signoff run signoff/sar_adc.toml` recorded with this revision; the
+corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 105 C), each from DAC and
+latch nodes starting at ground and at the supply.
+
+| Row | Limit | Result | Where the worst is |
+|---|---|---|---|
+| Clocks from reset release to READY | at most 120 | 114 | every corner and start state |
+| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | every corner and start state, and three mismatch seeds at tt |
+| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.55 LSB | every corner |
+| Words with 3, 6 and 5 units added to b7, b8 and b10 (expected 3, 6, 0, 5) | within 1 raw code | 3, 6, 0, 5 | tt |
+| Comparator resolve time, 1 mV after a full-scale decision | at most 8 ns | 1.01 ns | ss |
+| Comparator input-referred noise (.noise estimate) | at most 0.6 mV at ss 105 C | 0.136 mV | ss, 105 C |
+| Comparator noise at every corner (design target) | at most 0.25 mV | 0.163 mV | ff |
+| DAC residue at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.21 raw code | ff |
+| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.43 V | ss |
+| Sequencer testbench | 0 failures, 0 unknown outputs | 0, 0 | Icarus |
+| Analog power at 1 MS/s (VDD, VREF and IBIAS) | | 181 uW | tt, power bench |
+| Total power with the logic from the flow | at most 500 uW | not measured | the flow is not built |
+| Model DNL, missing codes and SNDR over 20 seeds | 0.75 LSB, 0 codes, 57 dB | not measured | the model is not built |
+
+At every corner the eight DC points convert to 25, 256, 384, 511, 513, 640, 768 and 998,
+the ideal codes, with all four words at zero. The run ends SIGNOFF OPEN: the model rows,
+the total power and the flow rows stand on signoff/pending.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/sar_adc.toml` is a sign-off.
 Every row not yet met, and every part not yet built, is listed with its reason in

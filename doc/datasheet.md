@@ -35,7 +35,28 @@ rises 114 clocks after reset release. The sequencer is described in tests/logic/
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Figures are from the schematic with estimated wire loads, from the sign-off run of this
+revision (benches adc, power, comparator, comparator_noise, bootstrap and dac_settling).
+Offset and gain error are not trimmed and are not specified.
+
+| Parameter | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Resolution | 10 | 10 | 10 | bits |
+| Conversion rate | 1 | 1 | 1 | MS/s |
+| Calibration time from reset release | 114 | 114 | 114 | clocks |
+| Middle codes against the end-point line | 0.5 | 0.5 | 0.5 | LSB |
+| Window-edge codes against the end-point line | 0.55 | 0.55 | 0.55 | LSB |
+| Comparator resolve time, 1 mV | 0.57 | 1.01 | 0.41 | ns |
+| Comparator input-referred noise | 0.125 | 0.096 (0.136 at 105 C) | 0.163 | mV rms |
+| Preamplifier gain | 8.1 | 9.4 | 6.9 | V/V |
+| DAC residue at the latch instant | 0.002 | 0.001 | 0.21 | raw codes |
+| Input switch gate drive at 1.5 V input | 1.57 | 1.43 | 1.68 | V |
+| VDD current | 54 | 51 | 61 | uA |
+| VREF current | 50 | 51 | 50 | uA |
+| Analog power | 182 | 170 | 206 | uW |
+
+The power of the sequencer is not included. It comes from the OpenROAD flow, which is
+not run yet.
 
 ## Conditions of the benches
 
