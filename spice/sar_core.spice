@@ -43,6 +43,7 @@ xdnpb VDD VSS VREF VIN VSS LO12 HI12 bnpb driver wsw=0.42 wp=1 wn=0.42
 xdnd VDD VSS VREF VIN gaten VSS sample_n bnd driver wsw=0.42 wp=0.42 wn=0.42
 
 * dummy pull-down while the inputs are not tracked
+* minimum inverter, its load is two 0.42 um driver inputs
 xsample_n_p sample_n SAMPLE_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsample_n_n sample_n SAMPLE_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
