@@ -11,6 +11,7 @@ xbootp VDD VSS SAMPLE_IN PUMP VIP gatep bootstrap
 xbootn VDD VSS SAMPLE_IN PUMP VIN gaten bootstrap
 
 * p side drivers
+* sizes per weight from the table in driver.spice (tau under 5 ns, dac_settling bench)
 xdp10 VDD VSS VREF VIP gatep HI10 LO10 bp10 driver wsw=16 wp=8 wn=2
 xdp9 VDD VSS VREF VIP gatep HI9 LO9 bp9 driver wsw=8 wp=4 wn=1
 xdp8 VDD VSS VREF VIP gatep HI8 LO8 bp8 driver wsw=4 wp=2 wn=0.5

@@ -54,7 +54,8 @@ signoff/pending, which CI prints.
 ## Getting started
 
 The converter at the typical corner (whole circuit in ngspice with the sequencer in
-d_cosim, about 13 CPU minutes):
+d_cosim). It makes two runs side by side, from start 0 and with the planted capacitor
+errors, about 13 CPU minutes each:
 
     make adc
 

@@ -89,3 +89,21 @@ before the first measurement (calibration takes 114 clocks).
 capped the internal step, so every clock took over 300 time points. The bench now runs
 with a maximum step of 2 ns, which roughly halves the time points, and ends each logic
 output in one kit inverter rather than a buffer.
+
+**The adc bench's input schedule was one clock late.** It took the end of calibration as
+the first edge at or after 110 periods from reset release, but the synchroniser's first
+edge already counts as clock 1, so READY came one edge earlier and the bench stopped.
+The schedule now counts that edge.
+
+**Planted words off by up to 3 raw codes at ss.** With the first driver sizes (b10 pull-up
+24 um, pull-down 8 um) and a 12-clock wait, the case with 3, 6 and 5 units added to b7, b8
+and b10 gave words of 2, 5, -1, 2 at ss against 3, 6, 0, 5. With the sizes of the settling
+bench and the 16-clock wait it gave 3, 5, 0, 4 at ss and 3, 6, 1, 6 at ff, each within
+1 raw code. These were single runs outside CI. Which of the two changes removed the error
+was not isolated, and the row that holds the words stays at tt.
+
+**Driver sizes are written in three places.** Per-weight driver subcircuits in
+driver.spice were tried so that each size stands once, but signoff adds a cell's file to a
+deck only when the deck instantiates the cell by its own name, and the bootstrap bench then
+failed with an unknown subcircuit. The sizes stay written out in sar_core.spice,
+benches/bootstrap.sp and benches/dac_settling.sp, against the table in driver.spice.
