@@ -63,7 +63,7 @@ Every test and the whole sign-off, as CI runs it:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone with an empty HOME it took 26 minutes on 8 cores (1559 s, of which the sign-off run took most), ending SIGNOFF OPEN with every open item on signoff/pending.
+`.ci/run` installs what is missing and calls `make test`. On a clean clone with an empty HOME it took 22 minutes on 8 cores (1318 s, of which the sign-off run took most), ending SIGNOFF OPEN with every open item on signoff/pending.
 
 ## Tools
 
