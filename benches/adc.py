@@ -32,9 +32,9 @@ DC_POINTS = [
 ]
 POWER_POINTS = [(0.3, 0.75), (-0.7, 0.75), (0.9, 0.75), (-0.1, 0.75)]
 
-# extra units that the errors case adds to each side's array, and the words they must give
+# extra units that the errors case adds to each side's array
 PLANTED_UNITS = {7: 3, 8: 6, 10: 5}
-PLANTED_WORDS = {7: 3, 8: 6, 9: 0, 10: 5}
+CALIBRATED_BITS = (7, 8, 9, 10)
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MAX_STEP_NS = 2
@@ -51,7 +51,8 @@ ANALOG_CONTROLS = [f"hi{i}" for i in range(13)] + [f"lo{i}" for i in range(13)] 
 
 def environment():
     env = os.environ
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not env.get(name)]
+    required = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS")
+    missing = [name for name in required if not env.get(name)]
     if missing:
         raise SystemExit(f"adc bench: missing {', '.join(missing)}")
     return {
@@ -59,8 +60,8 @@ def environment():
         "header": env["SIGNOFF_HEADER"],
         "netlist": env["SIGNOFF_NETLIST"],
         "vdd": float(env["SIGNOFF_VDD"]),
-        "vref": float(env.get("SIGNOFF_VREF", "1.5")),
-        "ibias": float(env.get("SIGNOFF_IBIAS", "10e-6")),
+        "vref": float(env["SIGNOFF_VREF"]),
+        "ibias": float(env["SIGNOFF_IBIAS"]),
         "start": int(float(env.get("SIGNOFF_START") or 0)),
         "corner": env.get("SIGNOFF_CORNER", "?"),
         "seed": env.get("SIGNOFF_SEED", ""),
@@ -69,6 +70,11 @@ def environment():
 
 
 def compile_logic(folder):
+    """The sequencer for d_cosim, named relative to the run folder.
+
+    ngspice lowercases the strings of a .model line, so an absolute path that holds a
+    capital letter would not be found.
+    """
     target = folder / "adc_logic.vvp"
     command = ["iverilog", "-g2012", "-o", str(target), str(ROOT / "rtl/sar_logic.sv"), str(ROOT / "benches/adc_logic.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
@@ -184,12 +190,15 @@ vrst rst_n 0 pwl(0 0 {release}n 0 {release + 0.2}n {vdd})
 abits [clk rst_n comp] [d_clk d_rst_n d_comp] to_digital
 .model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
 alogic [d_clk d_rst_n d_comp] [{digital}] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=0.3n
+.model sequencer d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=0.3n
 alevels [{analog}] [{buffered}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 
 * output cells of the sequencer, fed inverted so that each ends in a kit inverter
 {buffers}
+
+* comp also loads the sequencer's input flip-flop
+xcomp_flop clk comp 0 0 vdd_logic vdd_logic comp_q sky130_fd_sc_hd__dfxtp_1
 
 * converter
 xcore vdd 0 vref ibias vip vin clk sample_in sample_top pump {core_controls} comp sar_core
@@ -216,6 +225,19 @@ def nominal_ready_ns():
     release = reset_release_ns()
     edges = (release + (CAL_CLOCKS - 1) * PERIOD_NS - 10) / PERIOD_NS
     return 10 + int(edges + 0.999) * PERIOD_NS
+
+
+def bit_errors(accumulated):
+    """eps_k = delta_k - sum of delta_j for j from 7 to k - 1.
+
+    Applied to planted units e_k it gives e_k - sum of e_j, the error that the
+    measurement of b_k sees. Each eps is held on its own, because one raw code of
+    error in one measurement reappears in every word above it.
+    """
+    result = {}
+    for bit in CALIBRATED_BITS:
+        result[bit] = accumulated[bit] - sum(accumulated[lower] for lower in CALIBRATED_BITS if lower < bit)
+    return result
 
 
 def parse_log(text):
@@ -253,11 +275,16 @@ def main():
     cal_clocks = (ready_ns - reset_release_ns()) / PERIOD_NS
     print(f"cal_clocks = {int(cal_clocks + 0.999)}")
     print(f"cal_fault = {int(words.group(5))}")
-    measured = {bit: int(words.group(index + 1)) for index, bit in enumerate((7, 8, 9, 10))}
-    for bit, word in measured.items():
+    words_read = {bit: int(words.group(index + 1)) for index, bit in enumerate(CALIBRATED_BITS)}
+    for bit, word in words_read.items():
         print(f"word_b{bit} = {word}")
     if settings["errors"]:
-        print(f"word_error_codes = {max(abs(measured[bit] - PLANTED_WORDS[bit]) for bit in measured)}")
+        measured = bit_errors(words_read)
+        expected = bit_errors({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
+        for bit in CALIBRATED_BITS:
+            print(f"eps_b{bit} = {measured[bit]}")
+            print(f"planted_eps_b{bit} = {expected[bit]}")
+        print(f"word_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS)}")
 
     i_vdd, i_vref, v_ibias = (float(x) for x in supply.groups())
     analog_uw = (-i_vdd * settings["vdd"] - i_vref * settings["vref"] + v_ibias * settings["ibias"]) * 1e6
@@ -278,6 +305,12 @@ def main():
     dc = [linearity.DcPoint(f, cm, c) for (f, cm), c in zip(points, converted)]
     for number, point in enumerate(dc, start=1):
         print(f"code{number} = {point.code}")
+    try:
+        offset, gain = linearity.offset_gain(dc)
+        print(f"offset_lsb = {offset:.2f}")
+        print(f"gain_error_pct = {gain:.2f}")
+    except linearity.MeasurementError as error:
+        print(f"note: no offset or gain error: {error}")
     try:
         print(f"line_error_lsb = {linearity.line_error_lsb(dc, LSB_FRACTION):.3f}")
         window = linearity.window_errors_lsb(dc)

@@ -14,16 +14,22 @@ module adc_logic (
   logic ready_logged = 1'b0;
 
   always @(negedge clk) begin
-    if (valid)
+    // flushed at once, so that a log being followed shows each code as it lands
+    if (valid) begin
       $display("signet code %0d at %0.3f ns", data, $realtime);
+      $fflush;
+    end
     if (ready && !ready_logged) begin
       ready_logged <= 1'b1;
       $display("signet words %0d %0d %0d %0d fault %0d",
                $signed(core.delta7), $signed(core.delta8), $signed(core.delta9),
                $signed(core.delta10), cal_fault);
+      $fflush;
     end
   end
 
-  always @(posedge ready)
+  always @(posedge ready) begin
     $display("signet ready at %0.3f ns", $realtime);
+    $fflush;
+  end
 endmodule

@@ -3,6 +3,8 @@
 from dataclasses import dataclass
 
 FULL_SCALE_CODES = 1024
+IDEAL_MIDSCALE = 511.5
+IDEAL_SLOPE = FULL_SCALE_CODES / 2
 
 
 class MeasurementError(ValueError):
@@ -16,7 +18,7 @@ class DcPoint:
     code: int
 
 
-def _line(points):
+def _ends(points):
     ends = [p for p in points if abs(abs(p.fraction) - 0.95) < 1e-9 and abs(p.common_mode - 0.75) < 1e-9]
     low = [p for p in ends if p.fraction < 0]
     high = [p for p in ends if p.fraction > 0]
@@ -26,6 +28,11 @@ def _line(points):
     for end in (low, high):
         if end.code <= 0 or end.code >= FULL_SCALE_CODES - 1:
             raise MeasurementError(f"end code {end.code} is at a rail")
+    return low, high
+
+
+def _line(points):
+    low, high = _ends(points)
     slope = (high.code - low.code) / (high.fraction - low.fraction)
     return lambda fraction: low.code + slope * (fraction - low.fraction)
 
@@ -67,3 +74,15 @@ def window_errors_lsb(points):
             raise MeasurementError(f"need one point at {common_mode} V common mode")
         result[name] = abs(edge[0].code - line(edge[0].fraction))
     return result
+
+
+def offset_gain(points):
+    """Offset in LSB and gain error in percent of the line through the end codes.
+
+    The ideal line is code = 511.5 + 512 x fraction, the fraction running from -1 to +1
+    over the full scale. Nothing is trimmed before these figures are taken.
+    """
+    low, high = _ends(main_points(points))
+    slope = (high.code - low.code) / (high.fraction - low.fraction)
+    at_zero = low.code - slope * low.fraction
+    return at_zero - IDEAL_MIDSCALE, 100 * (slope / IDEAL_SLOPE - 1)

@@ -1,6 +1,6 @@
 import pytest
 
-from signet_sar.linearity import DcPoint, MeasurementError, line_error_lsb, window_errors_lsb
+from signet_sar.linearity import DcPoint, MeasurementError, line_error_lsb, offset_gain, window_errors_lsb
 
 LSB = 2 / 1024
 FRACTIONS = [-0.95, -0.5, -0.25, -LSB, LSB, 0.25, 0.5, 0.95]
@@ -73,3 +73,28 @@ def test_window_edges_report_each_side():
 def test_missing_window_point_fails():
     with pytest.raises(MeasurementError):
         window_errors_lsb(points()[:-1])
+
+
+def test_ideal_codes_have_no_offset_or_gain_error():
+    offset, gain = offset_gain(points())
+    assert abs(offset) < 0.3
+    assert abs(gain) < 0.15
+
+
+def test_offset_keeps_its_sign():
+    up = [ideal(f) + 3 for f in FRACTIONS]
+    down = [ideal(f) - 3 for f in FRACTIONS]
+    assert offset_gain(points(up))[0] == pytest.approx(3, abs=0.3)
+    assert offset_gain(points(down))[0] == pytest.approx(-3, abs=0.3)
+
+
+def test_gain_error_of_a_short_and_a_doubled_scale():
+    short = [int(511.5 + f * 512 * 0.98 + 0.5) for f in FRACTIONS]
+    assert offset_gain(points(short))[1] == pytest.approx(-2, abs=0.15)
+    doubled = [int(511.5 + f * 256 + 0.5) for f in FRACTIONS]
+    assert offset_gain(points(doubled))[1] == pytest.approx(-50, abs=0.2)
+
+
+def test_offset_needs_both_end_codes():
+    with pytest.raises(MeasurementError):
+        offset_gain(points()[1:])
