@@ -1,17 +1,28 @@
 comparator input-referred noise, a .noise estimate at the balance point
 
-.param vcm = 0.6
-.param ctop = 5.8p
-.param cwire = 0.46p
+* the preamplifier's share is a .noise run at the balance point, integrated over the whole
+* preamplifier band; ngspice has no periodic noise analysis, so the latch's own share is
+* estimated from its integration phase: each input device integrates its channel noise on
+* the drain node for the time t_int from the tail turning on to the start of regeneration, so
+* the latch input noise is sqrt(4 k T gamma / (gm t_int)) for the pair, with gm the average of
+* one input device over t_int, gamma = 1 for short channels and T = 378 K at every corner,
+* both on the high side. That share is divided by the preamplifier gain.
+
+.param vcm_level = 0.6
 
 * klu breaks .noise
 .options sparse
 
-* supplies, with the latch held in reset
+* supplies, the latch held in reset for the noise run and released once for the transient
 vdd vdd 0 {vdd}
 ib vdd ibias {ibias}
-vclk clksrc 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref_l 1
+lref vref_l vref 1n
+xdecap vref 0 decap
+vclk clksrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
 rclk clksrc clk 500
+cclk clk 0 20f
 
 * differential drive of the bottom plates
 vdm dm 0 dc 0 ac 1
@@ -19,14 +30,15 @@ vbot botsrc 0 {vref/2}
 ebotp botpsrc botsrc dm 0 0.5
 ebotn botnsrc botsrc dm 0 -0.5
 
-* the test fixture adds no noise of its own, so only the comparator is counted
+* the test fixture adds no noise of its own, so only the comparator is counted; the top
+* plates float at vcm as in a decision, held only for the operating point
 rbotp botpsrc botp 500 noisy=0
 rbotn botnsrc botn 500 noisy=0
-cdacp botp topp {ctop}
-cdacn botn topn {ctop}
-cwirep topp 0 {cwire}
-cwiren topn 0 {cwire}
-vcmsrc cm 0 {vcm}
+xcdacp topp botp botp botp botp botp botp botp botp botp botp botp botp botp botp 0 cdac
+xcdacn topn botn botn botn botn botn botn botn botn botn botn botn botn botn botn 0 cdac
+vsample sample 0 0
+xvcm vdd 0 vref sample topp topn vcm
+vcmsrc cm 0 {vcm_level}
 rholdp cm topp 1g noisy=0
 rholdn cm topn 1g noisy=0
 
@@ -34,6 +46,7 @@ rholdn cm topn 1g noisy=0
 xbias vdd 0 ibias pb pc bias
 xpre vdd 0 topp topn outp outn pb preamp
 xlatch vdd 0 clk outp outn comp latch
+xflop clk comp 0 0 vdd vdd comp_q sky130_fd_sc_hd__dfxtp_1
 
 .control
 op
@@ -50,19 +63,40 @@ echo "gain = $&gain"
 echo "preamp bandwidth $&bandwidth_mhz MHz"
 set gain = "$&gain"
 
-* output noise from 1 kHz to 10 GHz, which takes in the whole preamp band,
-* referred to the input by the dc gain
+* output noise from 1 kHz to 10 GHz, referred to the input by the dc gain
 * onoise_total is already an rms value
 noise v(outp, outn) vdm dec 20 1k 10g
 setplot noise2
-let noise_mv = 1000*onoise_total/$gain
-echo "noise_mv is a .noise estimate of the preamp with the latch input load, latch noise not included"
+let preamp_mv = 1000*onoise_total/$gain
+set preamp_mv = "$&preamp_mv"
+setplot const
 
-* an operating point that fell back to a transient one gives no figure
-if $outcm > 0.3 and $outcm < 1.0
+* integration phase of the latch at balance
+save v(clk) v(xlatch.clki) v(xlatch.lp) v(xlatch.ln) @m.xlatch.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
+tran 10p 80n 0 20p
+let tail_on = -1
+let regenerate = -1
+let gm_latch = -1
+let half = 0.5*v(clk)[0]
+meas tran tail_on when v(xlatch.clki)=$&half fall=1
+let lcm = 0.5*(v(xlatch.lp) + v(xlatch.ln))
+meas tran regenerate when lcm=0.45 rise=1 from=$&tail_on
+meas tran gm_latch avg @m.xlatch.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] from=$&tail_on to=$&regenerate
+
+if $outcm > 0.3 and $outcm < 1.0 and tail_on > 0 and regenerate > tail_on and gm_latch > 0
+  let t_int = regenerate - tail_on
+  let latch_mv = 1000*sqrt(4*1.380649e-23*378/(gm_latch*t_int))
+  let latch_referred_mv = latch_mv/$gain
+  let noise_mv = sqrt($preamp_mv^2 + latch_referred_mv^2)
+  let t_int_ns = 1e9*t_int
+  let gm_latch_us = 1e6*gm_latch
+  echo "preamp_noise_mv = $preamp_mv"
+  echo "latch_noise_mv = $&latch_mv"
+  echo "latch_t_int_ns = $&t_int_ns"
+  echo "latch_gm_us = $&gm_latch_us"
   echo "noise_mv = $&noise_mv"
 else
-  echo "operating point not reached, no noise figure"
+  echo "operating point or latch integration not reached, no noise figure"
 end
 .endc
 

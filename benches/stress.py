@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""Largest voltage across the transistors of some blocks in a bench run.
+
+Run as a deck's post script in the run folder ($SIGNOFF_DIR). The deck writes its node
+voltages with wrdata to stress.txt; the devices of each named instance are read from
+the run's own netlists (run.sp and cells.spice), so every transistor of the block is
+counted and a node that the deck did not save is an error.
+
+For each transistor the figure is the largest of |Vgs|, |Vgd| and |Vds| that lasts for
+at least the window (0.5 ns by default). Shorter excursions are the overshoot of logic
+edges, about 0.1 ns at the rails, which oxide and hot-carrier ratings do not bind; the
+instantaneous peak is printed beside it. The bulk is left out: where a gate rises above
+VDD its channel is inverted and shields the oxide from the bulk.
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+
+
+def fail(message):
+    raise SystemExit(f"stress: {message}")
+
+
+def logical_lines(path):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(lines):
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            cells[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "body": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current:
+            cells[current]["body"].append(words)
+    return cells
+
+
+def instance(lines, name):
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == name:
+            nets = [w.lower() for w in words[1:] if "=" not in w]
+            return nets[:-1], nets[-1]
+    fail(f"no instance {name} in run.sp")
+
+
+def devices(cells, prefix, cell, nets):
+    """(name, drain, gate, source) of every transistor under an instance, as deck nets."""
+    if cell not in cells:
+        fail(f"no subcircuit {cell} in cells.spice")
+    ports = cells[cell]["ports"]
+    if len(ports) != len(nets):
+        fail(f"{prefix} has {len(nets)} nets for the {len(ports)} ports of {cell}")
+    mapping = dict(zip(ports, nets))
+
+    def net(node):
+        node = node.lower()
+        return mapping.get(node, f"{prefix}.{node}")
+
+    found = []
+    for words in cells[cell]["body"]:
+        if not words[0].lower().startswith("x"):
+            continue
+        terminals = [w for w in words[1:] if "=" not in w]
+        model = terminals[-1]
+        if MOS.fullmatch(model):
+            drain, gate, source = (net(n) for n in terminals[:3])
+            found.append((f"{prefix}.{words[0].lower()}", drain, gate, source))
+        elif model.lower() in cells:
+            found += devices(cells, f"{prefix}.{words[0].lower()}", model.lower(), [net(n) for n in terminals[:-1]])
+    return found
+
+
+def read_waves(path):
+    if not path.exists():
+        fail(f"{path} is missing")
+    with open(path) as handle:
+        header = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(header):
+        fail(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns for a header of {len(header)}")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", h.lower()) for h in header]
+    return data[:, 0], {name: data[:, i] for i, name in enumerate(names) if i > 0}
+
+
+def sustained(time, values, window, step):
+    grid = np.arange(time[0], time[-1], step)
+    resampled = np.interp(grid, time, values)
+    width = max(1, int(round(window / step)))
+    if width >= len(grid):
+        fail("the run is shorter than the window")
+    return np.lib.stride_tricks.sliding_window_view(resampled, width).min(axis=1).max()
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("instances", nargs="+", help="instance names in the deck, such as xlatch or xs0.xbootp")
+    parser.add_argument("--data", default="stress.txt")
+    parser.add_argument("--window", type=float, default=0.5e-9)
+    parser.add_argument("--step", type=float, default=10e-12)
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck = logical_lines(folder / "run.sp")
+    cells = subcircuits(logical_lines(folder / "cells.spice") + deck)
+
+    transistors = []
+    for name in args.instances:
+        path = name.lower().split(".")
+        nets, cell = instance(deck, path[0])
+        if len(path) == 1:
+            transistors += devices(cells, path[0], cell, nets)
+            continue
+        # an instance inside a bench subcircuit, such as xs0.xbootp
+        outer = cells.get(cell)
+        if outer is None:
+            fail(f"no subcircuit {cell} in the deck")
+        mapping = dict(zip(outer["ports"], nets))
+        inner = [w for w in outer["body"] if w[0].lower() == path[1]]
+        if not inner:
+            fail(f"no instance {path[1]} in {cell}")
+        terminals = [w.lower() for w in inner[0][1:] if "=" not in w]
+        inner_nets = [mapping.get(n, f"{path[0]}.{n}") for n in terminals[:-1]]
+        transistors += devices(cells, name.lower(), terminals[-1], inner_nets)
+    if not transistors:
+        fail("no transistors found")
+
+    time, waves = read_waves(folder / args.data)
+    waves["0"] = np.zeros_like(time)
+    missing = sorted({n for _, d, g, s in transistors for n in (d, g, s) if n not in waves})
+    if missing:
+        fail("the deck did not save " + " ".join(missing))
+
+    worst, peak = (0.0, ""), 0.0
+    for name, drain, gate, source in transistors:
+        for first, second, label in ((gate, source, "gs"), (gate, drain, "gd"), (drain, source, "ds")):
+            difference = np.abs(waves[first] - waves[second])
+            peak = max(peak, difference.max())
+            held = sustained(time, difference, args.window, args.step)
+            if held > worst[0]:
+                worst = (held, f"{name} {label}")
+
+    # 10 mV steps, because a rail at its supply already reads a fraction of a millivolt over it
+    print(f"stress_v = {worst[0]:.2f}")
+    print(f"stress_peak_v = {peak:.4f}")
+    print(f"stress_devices = {len(transistors)}")
+    print(f"note: largest sustained voltage on {worst[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
