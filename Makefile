@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup tables adc test unit signoff pending clean
+.PHONY: all setup layout tables adc crossings test unit signoff pending clean
 
 all: test
 
@@ -13,19 +13,46 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+layout: setup
+	$(VENV)/bin/python layout/cdac.py
+
 tables:
 	$(PYTHON) tables/sweep.py
 
-adc:
-	signoff sim $(CONFIG) adc --corner tt --samples 0 --at start=0 --out build/signoff/adc_tt
+ADC_OUT := build/signoff/adc_tt
+
+# signoff sim prints nothing until its runs end, so the runs' logs are followed meanwhile
+adc: layout
+	@echo "adc bench at tt: start 0, and start 0 with planted capacitor errors, two ngspice runs side by side"
+	@mkdir -p build
+	@signoff sim $(CONFIG) adc --corner tt --samples 0 --at start=0 --out $(ADC_OUT) > build/adc_tt.txt 2>&1 & \
+	pid=$$!; $(PYTHON) benches/follow_adc.py $(ADC_OUT) --pid $$pid; \
+	wait $$pid; status=$$?; cat build/adc_tt.txt; \
+	echo "table: $(ADC_OUT)/spec/table.md"; \
+	if [ $$status -ne 0 ]; then \
+	  echo "signoff sim exited $$status. The row model_agreement has no figure until the real-number model is built, so signoff sim exits 1 even when every other row above is met."; \
+	fi; \
+	exit $$status
+
+CROSSINGS := ss_cold_passives_low,ss_cold_passives_high,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_passives_high,tt_passives_low
+CROSSING_ADC ?= ff_hot_low_supply_passives_high
+
+# each block's short benches at the crossings of the ranges, then the converter at the worst one;
+# a missed row does not stop the second step, and both tables are kept
+crossings: layout
+	-signoff sim benches/crossings.toml comparator comparator_noise bootstrap dac_settling --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings/blocks
+	-signoff sim benches/crossings.toml adc --corner $(CROSSING_ADC) --samples 0 --at start=0 -j 2 --out build/crossings/adc
+	@echo "tables: build/crossings/blocks/spec/table.md build/crossings/adc/spec/table.md"
 
 unit: setup
 	$(VENV)/bin/python -m pytest -q tests
 
 -include tests/logic/logic.mk
 
-signoff:
+# the drawn array first, because every bench of the converter simulates its extraction
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/cdac.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -1,7 +1,9 @@
 * one side of the capacitor array, unit cap_mim_m3_1 1 um x 1 um
 * every unit is its own instance so that each gets its own mismatch draw
+* the drawn cell is layout/cdac.py, and its wiring comes from extraction
 
 .subckt cdac_u1 TOP BOT
+* 1 um is the smallest capm width, so the unit is the smallest that the kit allows
 xc TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 .ends cdac_u1
 
@@ -82,22 +84,4 @@ xdummy1 VSS VSS cdac_u64
 xdummy2 VSS VSS cdac_u32
 xdummy3 VSS VSS cdac_u1
 
-* estimated wiring: met4 top mesh over the met2 shield, about 8 % of the array
-cwire_top TOP VSS 460f
-
-* estimated wiring: met3 bottom-plate columns, about 10 % of each weight
-cwire_b10 B10 VSS 270f
-cwire_b9 B9 VSS 136f
-cwire_b8 B8 VSS 68f
-cwire_b7 B7 VSS 34f
-cwire_b6 B6 VSS 17f
-cwire_b5 B5 VSS 9f
-cwire_b4 B4 VSS 5f
-cwire_b3 B3 VSS 3f
-cwire_b2 B2 VSS 2f
-cwire_b1 B1 VSS 2f
-cwire_b0 B0 VSS 2f
-cwire_pa PA VSS 17f
-cwire_pb PB VSS 17f
-cwire_bd BD VSS 2f
 .ends cdac

@@ -35,6 +35,32 @@ and prints the applied difference as input_mv.
 COMP crossing only when COMP was low before and high after the decision, and otherwise
 prints resolve_ns = 1000, so a wrong decision shows as a miss.
 
+**Preamplifier outputs driven to -0.55 V at ff.** With the top plates taken from the
+arrays, the comparator bench showed OUTP at -0.32 V when the latch reset, kicked through
+the gate-drain overlap of the latch inputs, and at -0.55 V when the following DAC step
+moved the top plates, held for long enough to put 2.2 V across the latch input devices.
+Each output now carries 0.1 pF of MIM to VSS, which keeps the dip to -0.20 V at ff and
+leaves a 4 ns output time constant.
+
+**SR latch nodes held 0.2 V below ground.** The middle node of each NAND stack of the SR
+latch floated whenever both of its devices were off, and the falling gate of the lower
+device pulled it 0.18 V below ground for the whole reset phase, so the upper device held
+VDD + 0.18 V (1.98 V at tt). Swapping the order of the stack only moved the fault to the
+other transition. The SR latch is now two PMOS set devices with weak cross-coupled
+keepers, which has no stacked node.
+
+**Every logic edge read as overstress.** The first stress figure took the instantaneous
+peak, and at ff every clocked node of the latch overshoots its rail by 20 to 180 mV for
+about 0.1 ns (2.16 V peak). The figure now holds a voltage only where it lasts 0.5 ns, in
+10 mV steps, and prints the peak beside it.
+
+**Timestep too small in the comparator bench.** Driving the tied bottom plates of both
+arrays (about 6 pF a side) from the bench through 100 ohm stopped ngspice at the source
+breakpoints. The bench drives them through 500 ohm, as the other benches do.
+
+**Undefined parameter in the noise bench.** A `.param vcm` of the deck shared its name with
+the vcm subcircuit, and ngspice could not substitute it. The parameter is now vcm_level.
+
 ## Sequencer
 
 **Wrong words with no wait before calibration.** With WAIT_CLOCKS = 0 the first
@@ -107,3 +133,24 @@ driver.spice were tried so that each size stands once, but signoff adds a cell's
 deck only when the deck instantiates the cell by its own name, and the bootstrap bench then
 failed with an unknown subcircuit. The sizes stay written out in sar_core.spice,
 benches/bootstrap.sp and benches/dac_settling.sp, against the table in driver.spice.
+
+## Capacitor array layout
+
+**Via3 ties on the bus shields failed met4 enclosure.** The ties had 0.05 um of met4
+around them across a 0.3 um shield (KLayout m4.3, Magic met4.3). Each tie now sits on a
+0.5 um met4 pad.
+
+**Top-plate joins in every column gap loaded the small weights unevenly.** Met4 joins of
+the top-plate rows ran over the bottom-plate joints of both neighbouring columns, so a
+unit of b6 or b10 (with joints) carried 0.37 fF of wiring to TOP and a unit of b0 or b1
+0.21 fF, and b1 came out 0.105 raw code low at tt. Joins at two interior gaps moved the
+error to b6 and the pair (0.233 raw code). With joins at the core edges only and narrow
+0.4 um joints across the wide gaps, the worst uncalibrated weight is 0.040 raw code.
+
+**Ring plates 0.58 um apart failed capm.2b.** The bottom plates of neighbouring ring units
+must be 1.2 um apart or merged, so the close gaps of the ring are filled with met3.
+
+**The weight bench read every weight as zero.** `alter @v$port[acmag]` was read by ngspice
+as an index into the variable, so nothing was altered; the deck writes `@v{$port}[acmag]`.
+A one-point AC analysis gives a scalar, and `destroy` drops the stored vectors, so the
+values are kept in variables.
