@@ -7,9 +7,8 @@ the run's own netlists (run.sp and cells.spice), so every transistor of the bloc
 counted and a node that the deck did not save is an error.
 
 For each transistor the figure is the largest of |Vgs|, |Vgd| and |Vds| that lasts for
-at least the window (0.5 ns by default). Shorter excursions are the overshoot of logic
-edges, about 0.1 ns at the rails, which oxide and hot-carrier ratings do not bind; the
-instantaneous peak is printed beside it. The bulk is left out: where a gate rises above
+at least the window (0.2 ns by default). Shorter excursions are the overshoot of logic
+edges at the rails, about 0.1 ns long; the instantaneous peak is printed beside it. The bulk is left out: where a gate rises above
 VDD its channel is inverted and shields the oxide from the bulk.
 """
 import argparse
@@ -115,7 +114,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("instances", nargs="+", help="instance names in the deck, such as xlatch or xs0.xbootp")
     parser.add_argument("--data", default="stress.txt")
-    parser.add_argument("--window", type=float, default=0.5e-9)
+    parser.add_argument("--window", type=float, default=0.2e-9)
     parser.add_argument("--step", type=float, default=10e-12)
     args = parser.parse_args()
 
@@ -159,8 +158,10 @@ def main():
             if held > worst[0]:
                 worst = (held, f"{name} {label}")
 
-    # 10 mV steps, because a rail at its supply already reads a fraction of a millivolt over it
+    # in 10 mV steps, because a device across the rails reads its supply plus a millivolt or
+    # two wherever a neighbouring edge couples onto one of its nodes
     print(f"stress_v = {worst[0]:.2f}")
+    print(f"stress_unrounded_v = {worst[0]:.4f}")
     print(f"stress_peak_v = {peak:.4f}")
     print(f"stress_devices = {len(transistors)}")
     print(f"note: largest sustained voltage on {worst[1]}")

@@ -19,13 +19,6 @@ xminn OUTP INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200
 xrp OUTP VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64
 xrn OUTN VSS VSS sky130_fd_pr__res_high_po w=0.69 l=64
 
-* output load
-* 0.1 pF of mim holds the outputs above ground when the latch resets and the DAC steps,
-* which kick them through the gate-drain overlap of the pair and of the latch inputs;
-* with the 30 kohm loads it leaves a 4 ns output time constant against 28 ns of settling
-xcop OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcon OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
 * estimated wire load to the latch
 cwp OUTP VSS 10f
 cwn OUTN VSS 10f
