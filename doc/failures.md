@@ -35,12 +35,13 @@ and prints the applied difference as input_mv.
 COMP crossing only when COMP was low before and high after the decision, and otherwise
 prints resolve_ns = 1000, so a wrong decision shows as a miss.
 
-**Preamplifier outputs driven to -0.55 V at ff.** With the top plates taken from the
-arrays, the comparator bench showed OUTP at -0.32 V when the latch reset, kicked through
-the gate-drain overlap of the latch inputs, and at -0.55 V when the following DAC step
-moved the top plates, held for long enough to put 2.2 V across the latch input devices.
-Each output now carries 0.1 pF of MIM to VSS, which keeps the dip to -0.20 V at ff and
-leaves a 4 ns output time constant.
+**A preamplifier output load that broke settling.** The preamplifier outputs dip below
+ground when the latch resets (the gate-drain overlap of the latch inputs) and when the DAC
+steps (the overlap of the input pair), to -0.32 V at ff with the drawn array. A 0.1 pF MIM
+on each output held the dip to -0.20 V, but its 4 to 5.6 ns output pole added to the DAC's
+and left more than the 0.25 raw code allowed at the latch instant after a 64-code step
+(review of the second change to the plan). The capacitor was removed. The dip forward
+biases no junction on that node and holds no device beyond 1.98 V for 0.2 ns.
 
 **SR latch nodes held 0.2 V below ground.** The middle node of each NAND stack of the SR
 latch floated whenever both of its devices were off, and the falling gate of the lower
@@ -51,8 +52,10 @@ keepers, which has no stacked node.
 
 **Every logic edge read as overstress.** The first stress figure took the instantaneous
 peak, and at ff every clocked node of the latch overshoots its rail by 20 to 180 mV for
-about 0.1 ns (2.16 V peak). The figure now holds a voltage only where it lasts 0.5 ns, in
-10 mV steps, and prints the peak beside it.
+about 0.1 ns (2.16 V peak). The figure now holds a voltage only where it lasts 0.2 ns, in
+10 mV steps, and prints the peak beside it. With the first SR keepers (PMOS 0.42 um) the
+node q still read 1.986 V for 0.2 ns at ff, kicked by its set device at each reset; keeper
+PMOS of 1 um hold it to 1.98 V.
 
 **Timestep too small in the comparator bench.** Driving the tied bottom plates of both
 arrays (about 6 pF a side) from the bench through 100 ohm stopped ngspice at the source
