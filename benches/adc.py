@@ -129,7 +129,10 @@ def core_state_nodes():
 
 
 def core_netlist(settings):
-    """sar_core as it is, or a copy with units added to b7, b8 and b10 of both arrays."""
+    """sar_core as it is, or a copy with units added to b7, b8 and b10 of both arrays.
+
+    The added units are kit devices rather than cdac_u1, which an extracted array lacks.
+    """
     source = ROOT / "spice/sar_core.spice"
     if not settings["errors"]:
         return source
@@ -137,7 +140,7 @@ def core_netlist(settings):
     for bit, units in PLANTED_UNITS.items():
         for side in ("p", "n"):
             for unit in range(units):
-                extra.append(f"xplanted_{side}{bit}_{unit} top{side} b{side}{bit} cdac_u1")
+                extra.append(f"xplanted_{side}{bit}_{unit} top{side} b{side}{bit} sky130_fd_pr__cap_mim_m3_1 w=1 l=1")
     text = source.read_text()
     if ".ends sar_core" not in text:
         raise SystemExit("adc bench: sar_core has no .ends line")
