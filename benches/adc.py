@@ -243,6 +243,51 @@ def bit_errors(accumulated):
     return result
 
 
+def array_bit_errors(settings):
+    """The error each calibration measurement must find, from the array the run simulates.
+
+    A short AC run of the corner's own cdac (extracted where it is drawn) gives the charge
+    of each weight onto the held top plate, and of one added kit unit. The raw code is the
+    unit of the lower array (b6 to b0 and the dummy over 128), which the measurement's SAR
+    resolves. Returns eps_k = c_k - sum of c_j for j from 7 to k - 1, less 128, with the
+    planted units on c_k.
+    """
+    ports = ["b10", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "pa", "pb", "bd"]
+    sources = "\n".join(f"v{port} {port} 0 dc 0 ac 0" for port in ports)
+    folder = settings["dir"]
+    text = f"""charge of each weight onto the held top plate
+.include {settings['header']}
+.include {settings['netlist']}
+vtop top 0 dc 0 ac 0
+{sources}
+xarray top {' '.join(ports)} 0 cdac
+vunit_top unit_top 0 dc 0 ac 0
+vunit unit_bottom 0 dc 0 ac 1
+xunit unit_top unit_bottom sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.control
+foreach port {' '.join(ports)}
+  alter @v{{$port}}[acmag] = 1
+  ac lin 1 1e6 1e6
+  let charge = imag(i(vtop))/(2*pi*1e6)
+  echo "weight $port $&charge"
+  alter @v{{$port}}[acmag] = 0
+end
+let planted = imag(i(vunit_top))/(2*pi*1e6)
+echo "weight unit $&planted"
+.endc
+.end
+"""
+    (folder / "weights.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "weights.sp"], cwd=folder, capture_output=True, text=True)
+    found = dict(re.findall(r"^weight (\w+) (\S+)$", result.stdout, re.MULTILINE))
+    if result.returncode != 0 or len(found) != len(ports) + 1:
+        raise SystemExit(f"adc bench: the weight run failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    charge = {name: abs(float(value)) for name, value in found.items()}
+    unit = sum(charge[port] for port in ("b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd")) / 128
+    codes = {bit: (charge[f"b{bit}"] + PLANTED_UNITS.get(bit, 0) * charge["unit"]) / unit for bit in CALIBRATED_BITS}
+    return {bit: codes[bit] - sum(codes[lower] for lower in CALIBRATED_BITS if lower < bit) - 128 for bit in CALIBRATED_BITS}
+
+
 def parse_log(text):
     codes = [(int(m.group(1)), float(m.group(2))) for m in re.finditer(r"signet code (\d+) at ([\d.]+) ns", text)]
     ready = re.search(r"signet ready at ([\d.]+) ns", text)
@@ -282,12 +327,16 @@ def main():
     for bit, word in words_read.items():
         print(f"word_b{bit} = {word}")
     if settings["errors"]:
+        # the array's own errors are measured as well as the planted ones, so each eps is
+        # held against the capacitors that the run simulates
         measured = bit_errors(words_read)
-        expected = bit_errors({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
+        planted = bit_errors({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
+        expected = array_bit_errors(settings)
         for bit in CALIBRATED_BITS:
             print(f"eps_b{bit} = {measured[bit]}")
-            print(f"planted_eps_b{bit} = {expected[bit]}")
-        print(f"word_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS)}")
+            print(f"planted_eps_b{bit} = {planted[bit]}")
+            print(f"array_eps_b{bit} = {expected[bit]:.3f}")
+        print(f"word_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS):.3f}")
 
     i_vdd, i_vref, v_ibias = (float(x) for x in supply.groups())
     analog_uw = (-i_vdd * settings["vdd"] - i_vref * settings["vref"] + v_ibias * settings["ibias"]) * 1e6

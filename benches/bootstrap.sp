@@ -3,40 +3,22 @@ bootstrap with a full-scale input step every conversion, pump and tracking as in
 .param period=62.5n edge=0.2n
 .param tstart=10n
 
-.subckt front_side vdd vref ip in track pump sample hi lo dummy_lo hold_a
+.include $ROOT/spice/sar_core.spice
+
+.subckt front_side vdd vref ip in track pump sample hi lo dummy_lo hold_a ibias
 xbootp vdd 0 track pump ip gatep bootstrap
 xbootn vdd 0 track pump in gaten bootstrap
-xdp10 vdd 0 vref ip gatep hi lo bp10 driver wsw=16 wp=8 wn=2
-xdp9 vdd 0 vref ip gatep hi lo bp9 driver wsw=8 wp=4 wn=1
-xdp8 vdd 0 vref ip gatep hi lo bp8 driver wsw=4 wp=2 wn=0.5
-xdp7 vdd 0 vref ip gatep hi lo bp7 driver wsw=2 wp=1 wn=0.42
-xdp6 vdd 0 vref ip gatep hi lo bp6 driver wsw=1 wp=1 wn=0.42
-xdp5 vdd 0 vref ip gatep hi lo bp5 driver wsw=0.5 wp=0.5 wn=0.42
-xdp4 vdd 0 vref ip gatep hi lo bp4 driver
-xdp3 vdd 0 vref ip gatep hi lo bp3 driver
-xdp2 vdd 0 vref ip gatep hi lo bp2 driver
-xdp1 vdd 0 vref ip gatep hi lo bp1 driver
-xdp0 vdd 0 vref ip gatep hi lo bp0 driver
-xdpd vdd 0 vref ip gatep 0 dummy_lo bpd driver
-xdpa vdd 0 vref ip 0 hold_a 0 bpa driver wsw=0.42 wp=1 wn=0.42
-xdpb vdd 0 vref ip 0 0 hold_a bpb driver wsw=0.42 wp=1 wn=0.42
+
+* drivers, pair at neutral
+xdriversp vdd 0 vref ip gatep hi hi hi hi hi hi hi hi hi hi hi hold_a 0 lo lo lo lo lo lo lo lo lo lo lo 0 hold_a dummy_lo bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd driver_bank
+xdriversn vdd 0 vref in gaten lo lo lo lo lo lo lo lo lo lo lo 0 hold_a hi hi hi hi hi hi hi hi hi hi hi hold_a 0 dummy_lo bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd driver_bank
 xdacp topp bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd 0 cdac
-xdn10 vdd 0 vref in gaten lo hi bn10 driver wsw=16 wp=8 wn=2
-xdn9 vdd 0 vref in gaten lo hi bn9 driver wsw=8 wp=4 wn=1
-xdn8 vdd 0 vref in gaten lo hi bn8 driver wsw=4 wp=2 wn=0.5
-xdn7 vdd 0 vref in gaten lo hi bn7 driver wsw=2 wp=1 wn=0.42
-xdn6 vdd 0 vref in gaten lo hi bn6 driver wsw=1 wp=1 wn=0.42
-xdn5 vdd 0 vref in gaten lo hi bn5 driver wsw=0.5 wp=0.5 wn=0.42
-xdn4 vdd 0 vref in gaten lo hi bn4 driver
-xdn3 vdd 0 vref in gaten lo hi bn3 driver
-xdn2 vdd 0 vref in gaten lo hi bn2 driver
-xdn1 vdd 0 vref in gaten lo hi bn1 driver
-xdn0 vdd 0 vref in gaten lo hi bn0 driver
-xdnd vdd 0 vref in gaten 0 dummy_lo bnd driver
-xdna vdd 0 vref in 0 0 hold_a bna driver wsw=0.42 wp=1 wn=0.42
-xdnb vdd 0 vref in 0 hold_a 0 bnb driver wsw=0.42 wp=1 wn=0.42
 xdacn topn bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd 0 cdac
 xvcm vdd 0 vref sample topp topn vcm
+
+* comparator input as in sar_core
+xbias vdd 0 ibias pb pc bias
+xpreamp vdd 0 topp topn outp outn pb preamp
 .ends front_side
 
 * supplies
@@ -75,8 +57,10 @@ rpump pump_source pump 100
 rhold hold_source hold_a 100
 
 * two converters: in xs0 the P-side state nodes start at 0 V and the N side at VDD, in xs1 the reverse
-xs0 vdd vref ip in track pump sample hi lo dummy_lo hold_a front_side
-xs1 vdd vref ip in track pump sample hi lo dummy_lo hold_a front_side
+xs0 vdd vref ip in track pump sample hi lo dummy_lo hold_a ibias0 front_side
+xs1 vdd vref ip in track pump sample hi lo dummy_lo hold_a ibias1 front_side
+ibias0 vdd ibias0 {ibias}
+ibias1 vdd ibias1 {ibias}
 
 .ic v(xs0.xbootp.top)=0 v(xs0.xbootp.bottom)=0 v(xs0.xbootp.pump_a)=0 v(xs0.xbootp.pump_b)=0 v(xs0.gatep)=0
 + v(xs0.xbootn.top)={vdd} v(xs0.xbootn.bottom)={vdd} v(xs0.xbootn.pump_a)={vdd} v(xs0.xbootn.pump_b)={vdd} v(xs0.gaten)={vdd}
@@ -88,7 +72,16 @@ xs1 vdd vref ip in track pump sample hi lo dummy_lo hold_a front_side
 .options reltol=1e-4
 .control
 save v(ip) v(ip_source) v(in_source) v(xs0.bn10) v(xs1.bn10) v(xs0.gatep) v(xs1.gatep) v(xs0.bp10) v(xs1.bp10) v(xs0.xbootp.top) v(xs0.xbootp.pump_b)
-tran 0.1n 4.2u 0 0.5n
+save v(vdd) v(in) v(track) v(pump)
+foreach copy xs0 xs1
+  foreach side p n
+    set boot = {$copy}.xboot{$side}
+    save v({$copy}.gate{$side}) v({$boot}.track_b) v({$boot}.track_d) v({$boot}.track_s) v({$boot}.track_e)
+    save v({$boot}.pump_n) v({$boot}.pump_p) v({$boot}.pump_a) v({$boot}.pump_b)
+    save v({$boot}.top) v({$boot}.bottom) v({$boot}.lift) v({$boot}.tail) v({$boot}.mid)
+  end
+end
+tran 10p 4.2u 0 0.5n
 
 let source0 = (v(ip) gt v(xs0.bp10)) * v(ip) + (v(ip) le v(xs0.bp10)) * v(xs0.bp10)
 let source1 = (v(ip) gt v(xs1.bp10)) * v(ip) + (v(ip) le v(xs1.bp10)) * v(xs1.bp10)
@@ -107,6 +100,18 @@ let from = last + 10n
 let sampled = last + 2 * period
 let opened = last + 2.5 * period - 0.3n
 let pump_from = last - 4 * period
+
+* every measure is preset to a value that fails its row
+let vgs_start0 = -1e3
+let vgs_start1 = -1e3
+let sample_error0 = 1e3
+let sample_error1 = 1e3
+let sample_diff0 = 1e3
+let sample_diff1 = 1e3
+let open_error0 = 1e3
+let open_error1 = 1e3
+let top_hold = -1e3
+let pump_high = 1e3
 meas tran vgs_start0 min vgs0 from=$&from to=$&opened
 meas tran vgs_start1 min vgs1 from=$&from to=$&opened
 meas tran sample_error0 find error0 at=$&sampled
@@ -130,5 +135,24 @@ echo "vgs_start0_v = $&vgs_start0"
 echo "vgs_start1_v = $&vgs_start1"
 echo "c3_top_hold_v = $&top_hold"
 echo "pump_high_v = $&pump_high"
+
+* node voltages of both bootstraps of both copies for the stress figure of benches/stress.py,
+* taken from the second conversion on; the first holds the pump's start from the bench's
+* initial states and is printed apart
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(xs0.gatep) v(xs0.xbootp.track_b) v(xs0.xbootp.track_d) v(xs0.xbootp.track_s)
++ v(xs0.xbootp.track_e) v(xs0.xbootp.pump_n) v(xs0.xbootp.pump_p) v(xs0.xbootp.pump_a)
++ v(xs0.xbootp.pump_b) v(xs0.xbootp.top) v(xs0.xbootp.bottom) v(xs0.xbootp.lift) v(xs0.xbootp.tail)
++ v(xs0.xbootp.mid) v(xs0.gaten) v(xs0.xbootn.track_b) v(xs0.xbootn.track_d) v(xs0.xbootn.track_s)
++ v(xs0.xbootn.track_e) v(xs0.xbootn.pump_n) v(xs0.xbootn.pump_p) v(xs0.xbootn.pump_a)
++ v(xs0.xbootn.pump_b) v(xs0.xbootn.top) v(xs0.xbootn.bottom) v(xs0.xbootn.lift) v(xs0.xbootn.tail)
++ v(xs0.xbootn.mid) v(xs1.gatep) v(xs1.xbootp.track_b) v(xs1.xbootp.track_d) v(xs1.xbootp.track_s)
++ v(xs1.xbootp.track_e) v(xs1.xbootp.pump_n) v(xs1.xbootp.pump_p) v(xs1.xbootp.pump_a)
++ v(xs1.xbootp.pump_b) v(xs1.xbootp.top) v(xs1.xbootp.bottom) v(xs1.xbootp.lift) v(xs1.xbootp.tail)
++ v(xs1.xbootp.mid) v(xs1.gaten) v(xs1.xbootn.track_b) v(xs1.xbootn.track_d) v(xs1.xbootn.track_s)
++ v(xs1.xbootn.track_e) v(xs1.xbootn.pump_n) v(xs1.xbootn.pump_p) v(xs1.xbootn.pump_a)
++ v(xs1.xbootn.pump_b) v(xs1.xbootn.top) v(xs1.xbootn.bottom) v(xs1.xbootn.lift) v(xs1.xbootn.tail)
++ v(xs1.xbootn.mid) v(ip) v(in) v(track) v(pump) v(vdd)
 .endc
 .end

@@ -73,6 +73,8 @@ def devices(cells, prefix, cell, nets):
 
     def net(node):
         node = node.lower()
+        if node == "0":
+            return node
         return mapping.get(node, f"{prefix}.{node}")
 
     found = []
@@ -101,8 +103,8 @@ def read_waves(path):
     return data[:, 0], {name: data[:, i] for i, name in enumerate(names) if i > 0}
 
 
-def sustained(time, values, window, step):
-    grid = np.arange(time[0], time[-1], step)
+def sustained(time, values, window, step, start=None, stop=None):
+    grid = np.arange(time[0] if start is None else start, time[-1] if stop is None else stop, step)
     resampled = np.interp(grid, time, values)
     width = max(1, int(round(window / step)))
     if width >= len(grid):
@@ -116,6 +118,8 @@ def main():
     parser.add_argument("--data", default="stress.txt")
     parser.add_argument("--window", type=float, default=0.2e-9)
     parser.add_argument("--step", type=float, default=10e-12)
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="time from which the figure is taken; before it, startup_stress_v")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -138,7 +142,7 @@ def main():
         if not inner:
             fail(f"no instance {path[1]} in {cell}")
         terminals = [w.lower() for w in inner[0][1:] if "=" not in w]
-        inner_nets = [mapping.get(n, f"{path[0]}.{n}") for n in terminals[:-1]]
+        inner_nets = [n if n == "0" else mapping.get(n, f"{path[0]}.{n}") for n in terminals[:-1]]
         transistors += devices(cells, name.lower(), terminals[-1], inner_nets)
     if not transistors:
         fail("no transistors found")
@@ -149,14 +153,20 @@ def main():
     if missing:
         fail("the deck did not save " + " ".join(missing))
 
-    worst, peak = (0.0, ""), 0.0
+    if not time[0] <= args.start < time[-1]:
+        fail(f"--start {args.start} lies outside the run")
+    later = time >= args.start
+    worst, peak, startup = (0.0, ""), 0.0, 0.0
     for name, drain, gate, source in transistors:
         for first, second, label in ((gate, source, "gs"), (gate, drain, "gd"), (drain, source, "ds")):
             difference = np.abs(waves[first] - waves[second])
-            peak = max(peak, difference.max())
-            held = sustained(time, difference, args.window, args.step)
+            peak = max(peak, difference[later].max())
+            held = sustained(time, difference, args.window, args.step, start=args.start)
             if held > worst[0]:
                 worst = (held, f"{name} {label}")
+            if args.start > 0:
+                startup = max(startup, sustained(time, difference, args.window, args.step,
+                                                 stop=min(time[-1], args.start + args.window)))
 
     # in 10 mV steps, because a device across the rails reads its supply plus a millivolt or
     # two wherever a neighbouring edge couples onto one of its nodes
@@ -164,6 +174,8 @@ def main():
     print(f"stress_unrounded_v = {worst[0]:.4f}")
     print(f"stress_peak_v = {peak:.4f}")
     print(f"stress_devices = {len(transistors)}")
+    if args.start > 0:
+        print(f"startup_stress_v = {startup:.4f}")
     print(f"note: largest sustained voltage on {worst[1]}")
     return 0
 

@@ -1,20 +1,6 @@
 * sampling switch and bottom-plate driver of one weight
-* wsw, wp and wn are the widths in um of the input switch, pull-up and pull-down
-*
-* weight        wsw   wp    wn
-* b10           16    8     2
-* b9            8     4     1
-* b8            4     2     0.5
-* b7            2     1     0.42
-* b6            1     1     0.42
-* b5            0.5   0.5   0.42
-* b4 to b0      0.42  0.42  0.42
-* pair A, B     0.42  1     0.42
-* dummy         0.42  0.42  0.42
-*
-* the output stage scales with the series load of each weight (b10 about 2.3 pF at cap high),
-* from about 4.8 kohm um for the pull-up (63 uA/um at |vgs| 1.5 V, pfet_01v8 ss table) and
-* 1.2 kohm um for the pull-down (345 uA/um at vgs 1.62 V, nfet_01v8 ss table)
+* wsw, wp and wn are the widths in um of the input switch, pull-up and pull-down, set per weight
+* in the driver bank of sar_core.spice
 
 .subckt driver VDD VSS VREF IN GATE HI LO BP wsw=0.42 wp=0.42 wn=0.42
 

@@ -4,44 +4,47 @@
 * state: xbootn.top xbootn.bottom xbootn.pump_a xbootn.pump_b xbootn.lift xbootn.tail
 * state: xlatch.dp xlatch.dn xlatch.lp xlatch.ln xlatch.q xlatch.qb
 
+* bottom-plate drivers of one side, also included by the front-end benches
+
+.subckt driver_bank VDD VSS VREF IN GATE HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12
++ LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 DUMMY_LO
++ B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 PA PB BD
+
+* binary weights
+* the output stage scales with the series load of each weight (b10 about 2.3 pF at cap high),
+* from about 4.8 kohm um for the pull-up (63 uA/um at |vgs| 1.5 V, pfet_01v8 ss table) and
+* 1.2 kohm um for the pull-down (345 uA/um at vgs 1.62 V, nfet_01v8 ss table), for tau under 5 ns
+xb10 VDD VSS VREF IN GATE HI10 LO10 B10 driver wsw=16 wp=8 wn=2
+xb9 VDD VSS VREF IN GATE HI9 LO9 B9 driver wsw=8 wp=4 wn=1
+xb8 VDD VSS VREF IN GATE HI8 LO8 B8 driver wsw=4 wp=2 wn=0.5
+* minimum pull-down from b7 down, and minimum pull-up from b4 down
+xb7 VDD VSS VREF IN GATE HI7 LO7 B7 driver wsw=2 wp=1 wn=0.42
+xb6 VDD VSS VREF IN GATE HI6 LO6 B6 driver wsw=1 wp=1 wn=0.42
+xb5 VDD VSS VREF IN GATE HI5 LO5 B5 driver wsw=0.5 wp=0.5 wn=0.42
+xb4 VDD VSS VREF IN GATE HI4 LO4 B4 driver wsw=0.42 wp=0.42 wn=0.42
+xb3 VDD VSS VREF IN GATE HI3 LO3 B3 driver wsw=0.42 wp=0.42 wn=0.42
+xb2 VDD VSS VREF IN GATE HI2 LO2 B2 driver wsw=0.42 wp=0.42 wn=0.42
+xb1 VDD VSS VREF IN GATE HI1 LO1 B1 driver wsw=0.42 wp=0.42 wn=0.42
+xb0 VDD VSS VREF IN GATE HI0 LO0 B0 driver wsw=0.42 wp=0.42 wn=0.42
+
+* redundant pair
+* sized as b6, whose 64 units each of them equals. The pair never samples, so its switch is held off
+xpa VDD VSS VREF IN VSS HI11 LO11 PA driver wsw=0.42 wp=1 wn=0.42
+xpb VDD VSS VREF IN VSS HI12 LO12 PB driver wsw=0.42 wp=1 wn=0.42
+
+* sampling dummy, pulled down only
+xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42
+.ends driver_bank
+
 .subckt sar_core VDD VSS VREF IBIAS VIP VIN CLK SAMPLE_IN SAMPLE_TOP PUMP HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 COMP
 
 * input switch gates
 xbootp VDD VSS SAMPLE_IN PUMP VIP gatep bootstrap
 xbootn VDD VSS SAMPLE_IN PUMP VIN gaten bootstrap
 
-* p side drivers
-* sizes per weight from the table in driver.spice (tau under 5 ns, dac_settling bench)
-xdp10 VDD VSS VREF VIP gatep HI10 LO10 bp10 driver wsw=16 wp=8 wn=2
-xdp9 VDD VSS VREF VIP gatep HI9 LO9 bp9 driver wsw=8 wp=4 wn=1
-xdp8 VDD VSS VREF VIP gatep HI8 LO8 bp8 driver wsw=4 wp=2 wn=0.5
-xdp7 VDD VSS VREF VIP gatep HI7 LO7 bp7 driver wsw=2 wp=1 wn=0.42
-xdp6 VDD VSS VREF VIP gatep HI6 LO6 bp6 driver wsw=1 wp=1 wn=0.42
-xdp5 VDD VSS VREF VIP gatep HI5 LO5 bp5 driver wsw=0.5 wp=0.5 wn=0.42
-xdp4 VDD VSS VREF VIP gatep HI4 LO4 bp4 driver wsw=0.42 wp=0.42 wn=0.42
-xdp3 VDD VSS VREF VIP gatep HI3 LO3 bp3 driver wsw=0.42 wp=0.42 wn=0.42
-xdp2 VDD VSS VREF VIP gatep HI2 LO2 bp2 driver wsw=0.42 wp=0.42 wn=0.42
-xdp1 VDD VSS VREF VIP gatep HI1 LO1 bp1 driver wsw=0.42 wp=0.42 wn=0.42
-xdp0 VDD VSS VREF VIP gatep HI0 LO0 bp0 driver wsw=0.42 wp=0.42 wn=0.42
-xdppa VDD VSS VREF VIP VSS HI11 LO11 bppa driver wsw=0.42 wp=1 wn=0.42
-xdppb VDD VSS VREF VIP VSS HI12 LO12 bppb driver wsw=0.42 wp=1 wn=0.42
-xdpd VDD VSS VREF VIP gatep VSS sample_n bpd driver wsw=0.42 wp=0.42 wn=0.42
-
-* n side drivers, hi and lo swapped
-xdn10 VDD VSS VREF VIN gaten LO10 HI10 bn10 driver wsw=16 wp=8 wn=2
-xdn9 VDD VSS VREF VIN gaten LO9 HI9 bn9 driver wsw=8 wp=4 wn=1
-xdn8 VDD VSS VREF VIN gaten LO8 HI8 bn8 driver wsw=4 wp=2 wn=0.5
-xdn7 VDD VSS VREF VIN gaten LO7 HI7 bn7 driver wsw=2 wp=1 wn=0.42
-xdn6 VDD VSS VREF VIN gaten LO6 HI6 bn6 driver wsw=1 wp=1 wn=0.42
-xdn5 VDD VSS VREF VIN gaten LO5 HI5 bn5 driver wsw=0.5 wp=0.5 wn=0.42
-xdn4 VDD VSS VREF VIN gaten LO4 HI4 bn4 driver wsw=0.42 wp=0.42 wn=0.42
-xdn3 VDD VSS VREF VIN gaten LO3 HI3 bn3 driver wsw=0.42 wp=0.42 wn=0.42
-xdn2 VDD VSS VREF VIN gaten LO2 HI2 bn2 driver wsw=0.42 wp=0.42 wn=0.42
-xdn1 VDD VSS VREF VIN gaten LO1 HI1 bn1 driver wsw=0.42 wp=0.42 wn=0.42
-xdn0 VDD VSS VREF VIN gaten LO0 HI0 bn0 driver wsw=0.42 wp=0.42 wn=0.42
-xdnpa VDD VSS VREF VIN VSS LO11 HI11 bnpa driver wsw=0.42 wp=1 wn=0.42
-xdnpb VDD VSS VREF VIN VSS LO12 HI12 bnpb driver wsw=0.42 wp=1 wn=0.42
-xdnd VDD VSS VREF VIN gaten VSS sample_n bnd driver wsw=0.42 wp=0.42 wn=0.42
+* bottom-plate drivers, the n side with hi and lo swapped
+xdriversp VDD VSS VREF VIP gatep HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 sample_n bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bppa bppb bpd driver_bank
+xdriversn VDD VSS VREF VIN gaten LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 sample_n bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnpa bnpb bnd driver_bank
 
 * dummy pull-down while the inputs are not tracked
 * minimum inverter, its load is two 0.42 um driver inputs
