@@ -24,7 +24,7 @@ ADC_OUT := build/signoff/adc_tt
 # signoff sim prints nothing until its runs end, so the runs' logs are followed meanwhile
 adc: layout
 	@echo "adc bench at tt: start 0, and start 0 with planted capacitor errors, two ngspice runs side by side"
-	@mkdir -p build
+	@rm -rf $(ADC_OUT) && mkdir -p build
 	@signoff sim $(CONFIG) adc --corner tt --samples 0 --at start=0 --out $(ADC_OUT) > build/adc_tt.txt 2>&1 & \
 	pid=$$!; $(PYTHON) benches/follow_adc.py $(ADC_OUT) --pid $$pid; \
 	wait $$pid; status=$$?; cat build/adc_tt.txt; \

@@ -37,6 +37,9 @@ def main():
             if log not in offsets:
                 offsets[log] = 0
                 print(f"[{time.monotonic() - start:5.0f} s] {run}: ngspice started", flush=True)
+            # a log that shrank was written anew by a later run
+            if log.stat().st_size < offsets[log]:
+                offsets[log] = 0
             with open(log, errors="replace") as handle:
                 handle.seek(offsets[log])
                 text = handle.read()

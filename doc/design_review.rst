@@ -78,3 +78,154 @@ still missing is listed in signoff/pending.
      - The word eps_k = (v+ - v- - 1) / 2 rounds halves toward zero.
      - Logic bench rounding case (perfect capacitors, offset -0.1, tau = 5 ns, all words
        zero).
+
+Review of the first whole circuit
+---------------------------------
+
+The converter of the first landing was reviewed from its netlists, benches, logs and
+documents, with short block runs, a clean-clone run of CI and a behavioural model of the
+calibration arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1. At ff, 1.98 V, 105 C the bootstrap holds mp1 at 2.24 V source to drain, mn3 at
+       2.04 V and mn10 at 2.06 V gate to drain, because GATE is pulled down while mp1
+       still conducts and mn10's gate swings to 2 VDD.
+     - serious
+     - At the hold edge mp1's gate is lifted one inverter before a delayed copy of the
+       track control (track_e, an RC of about 0.5 ns) pulls GATE and the bottom plate of C3
+       down, GATE's pull-down is a two-device series switch behind a wide mn7, and two MIM
+       capacitors divide the pump swing to about 0.8 VDD so that mn10's gate stays within
+       one VDD of its drain. At IN = 1.5 V the top of C3 sits near 3.1 V, so mp1 still
+       conducts while top and GATE fall together, but C3 loses no measurable charge (top
+       1.674 V after the edge against 1.678 V at IN = 0, ff).
+     - Row bootstrap_stress (largest voltage held 0.2 ns between drain, gate and source
+       of every bootstrap device, IN at 0 and 1.5 V, both start states, at most 1.98 V at
+       every corner): 1.84 V at tt, 1.98 V at ss, 1.986 V at ff, so the row stands on
+       signoff/pending. Row bootstrap_overdrive stays met.
+   * - L2. Coupling in a drawn array lands on the weights that no word corrects; one
+       extra unit on b5 or pair B puts the worst DNL at 0.76 LSB.
+     - serious
+     - The uncalibrated lines are routed between VSS shields over a grounded met3 plane,
+       the top-plate mesh joins only at the core edges, and the extraction keeps its
+       coupling capacitors.
+     - Row uncalibrated_weights of the configuration of the drawn array (worst of b6 to
+       b0 and the pair within 0.25 raw code at every corner; 0.064 at ff). Inside the
+       array neighbouring columns of b6 to b3 and the pair couple up to 5.6 fF to other
+       weights; the lines are driven, so the weights do not move, and the 1 fF goal is
+       not met there. The model's DNL rows on the extracted array wait for the model.
+   * - L3. At ff with passives high the settling row reads 0.231 raw code that is
+       leakage of the lvt top-plate switch from a plate at -0.064 V, not settling.
+     - serious
+     - The settling bench takes the held state's drift out of the latch-instant error and
+       prints the drift separately. The top-plate switches are nfet_01v8 of 16 um (0.41 nA
+       at -0.064 V and 1.6 nA at -0.106 V at ff, 105 C, against 18.6 nA and 50 nA for the
+       lvt 8 um), after the first proposal, fixed load capacitors on the top plates, was
+       reviewed and withdrawn (table below).
+     - Row dac_settling on settling alone, row top_plate_leakage on the drift, each at
+       every corner; the crossings of doc/crossings.md.
+   * - L4. The comparator benches drive the comparator from ideal capacitors and an ideal
+       VCM, the front-end benches leave the preamplifier off the top plates, and COMP
+       drives only a bridge in the adc bench.
+     - serious
+     - The comparator benches take their top plates from two cdac cells and the vcm cell,
+       the front-end benches load the top plates with the preamplifier and its bias, and
+       COMP drives a kit flip-flop in every comparator bench and in the adc bench.
+     - Rows comparator_resolve, comparator_noise, comparator_noise_corners, dac_settling,
+       bootstrap_overdrive, rerun on the repaired benches.
+   * - L5. The noise figure leaves out the latch.
+     - minor
+     - The latch's input noise is estimated from its integration phase (each input device
+       integrates its channel noise for the time from tail on to regeneration, gm and that
+       time from a transient of the same deck) and divided by the preamplifier gain.
+     - Rows comparator_noise and comparator_noise_corners; the method is stated in the
+       deck.
+   * - L6. make adc prints nothing for 13 minutes and ends with a make error, a clone in
+       a path with a capital fails, offset and gain error are not reported, and parts of
+       the specification stand on no list.
+     - serious
+     - make adc follows the runs' logs and prints each word and code as it lands, names
+       its table and says why it exits 1; the logic is passed to d_cosim by a path
+       relative to the run folder; the adc bench prints offset_lsb and gain_error_pct at
+       every corner, start state and seed; signoff/pending lists every part not built.
+     - make adc from a clone in a path with capitals and an empty HOME; the adc bench's
+       figures; signoff/pending.
+   * - L7. The MIM mismatch that signoff loads (0.47 %/sqrt(area)) leaves every word at
+       zero under the mismatch seeds.
+     - noted
+     - Calibration is exercised by the planted units and by the drawn array's systematic
+       errors (b10 -0.51 and b9 +0.76 raw code at tt).
+     - Rows calibration_planted_words and calibration_planted_line; the margin run at
+       the libs.ref figure waits for the model (signoff/pending).
+   * - L8. DAC steps and the latch's reset drive the preamplifier outputs below ground,
+       to -0.32 V at ff with the drawn array.
+     - minor
+     - None for function. The SR latch was rebuilt without stacked devices, whose floating
+       middle nodes held a device at VDD + 0.2 V; a load capacitor on the preamplifier
+       outputs was tried and withdrawn (table below).
+     - Row comparator_stress (largest voltage held 0.2 ns across any preamplifier or latch
+       device after the full-scale step, at most 1.98 V at every corner).
+   * - The planted-words row compared accumulated words, so one raw code of error in one
+       measurement reappeared in every word above it.
+     - minor
+     - The adc bench holds each measured eps_k (delta_k less the words below it) against
+       e_k less the planted units below it.
+     - Row calibration_planted_words.
+
+Reviews of changes to the plan
+------------------------------
+
+Each change to the architecture was read by a reviewer who had only the specification,
+the plan and the change, and who worked concrete cases with hand calculation and runs of
+single kit devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Fixed MIM load capacitors on the top plates (about 1.5 pF) lower the attenuation to
+       0.63 at ff with passives low; at the comparator's 0.25 mV target the word noise is
+       0.192 raw code and the worst DNL of 60 runs 0.77 LSB against 0.75.
+     - serious
+     - The load capacitors and the smaller divider were withdrawn; the top-plate switches
+       are standard-threshold devices instead (row L3 above).
+     - Rows top_plate_leakage and comparator_noise_corners; the model's DNL rows.
+   * - The same proposal used two top-plate parasitics (0.47 pF and 0.82 pF), so its floor
+       of +0.07 V holds only on one of them.
+     - minor
+     - None needed after the withdrawal.
+     - Row top_plate_leakage on the extracted array.
+   * - The plan's power row of 40 uW for DAC and divider is below the divider's own
+       56 uW (50 uA from VREF for a 30 kohm divider is 75 uW).
+     - minor
+     - The power figures come from the power bench, not from the plan's table.
+     - The power bench (analog_uw) and the pending total power row.
+   * - A 0.1 pF MIM load on each preamplifier output gives an output pole of 4.3 ns at tt
+       and 5.6 ns at ss, 105 C, passives high, which with a 5 ns DAC leaves 1.1 to 1.9 raw
+       codes at the latch instant and turns a 0.25 raw code decision after a 64-code step.
+     - serious
+     - The load capacitor was removed.
+     - Row comparator_resolve, whose bench checks the sign of the 1 mV decision after a
+       full-scale decision of the other sign with the bottom plates driven through 500
+       ohm (3 ns).
+   * - A stress figure filtered by duration alone (0.5 ns) passes a 0.3 ns overlap at the
+       bootstrap's hold edge of 3.48 V.
+     - serious
+     - The window is 0.2 ns, longer than the logic's edge overshoot (about 0.1 ns) and
+       shorter than such an overlap, and the peak is printed beside the figure.
+     - Rows bootstrap_stress and comparator_stress.
+   * - The stress figure has no margin at ff, where a device across the rails reads the
+       supply, 1.98 V, so a harmless excursion of a few millivolts fails it.
+     - minor
+     - The figure is given in 10 mV steps and its unrounded value is printed.
+     - Rows bootstrap_stress and comparator_stress at ff.

@@ -112,6 +112,45 @@ code and steps the input by full scale each conversion.
 1 us to bring the top plates down from VDD at ss, so the sequencer now waits 16 clocks
 before the first measurement (calibration takes 114 clocks).
 
+**Bottom of C3 dragged 0.72 V below ground at the track edge.** mn5 released the bottom
+plate before C3 had charged GATE, which put 2.67 V on mn4 and 2.64 V on mp2 at ff. A
+delayed copy of the track control (track_e) now drives mn5, which is wider.
+
+**A long-channel inverter as a delay was kicked 0.6 V past the rails.** Its large
+gate-drain capacitance drove a weakly held node. The delay is now an RC (9 kohm into
+53 fF) ahead of a normal inverter.
+
+**mn7 at 2.36 V at the hold edge.** A pull-down as wide as mn7 took tail to ground while
+GATE was still high. mn7 is now ten times as wide as the series pull-down.
+
+**mn2 at 2.3 V gate to drain at the hold edge.** A strong mn5 pulled the bottom plate down
+faster than a weak GATE pull-down could follow. The two were balanced.
+
+**Tail and GATE 20 mV below ground for 0.2 ns.** The released pull-down's channel charge
+lands on GATE, which holds only about 80 fF with the switches off. mn12 was narrowed and
+the dummy mn13 added.
+
+**mn3 at 1.9875 V.** The input switches' charge pulls IN 7 mV below ground while lift sits
+at VDD. mn3 now holds lift to the bottom plate instead of IN.
+
+**Leakage taken out by a straight-line drift gave 0.63 raw code at ff.** The leakage under
+a plate below ground decays as the plate rises toward ground, so it is not a constant
+current. The settling bench now compares against reference runs with the top-plate
+switches held hard off (SAMPLE at -0.3 V).
+
+**The lvt top-plate switch leaked 0.080 raw code at ff with the drawn array.** With less
+top-plate parasitic than the schematic's estimate the attenuation rose to about 0.92 and a
+plate reached -0.09 V. Load capacitors on the top plates were tried (1.7 pF left ss at
++0.024 V, 2.3 pF held every plate above +0.07 V) and withdrawn after review, because they
+cut the comparator's signal by a quarter. Standard-threshold switches of 16 um leak 0.016
+raw code at ff.
+
+**Bootstrap stress at ff 1.987 V for 0.2 ns.** After the repairs above, tail (the middle of
+GATE's pull-down) dips 7 mV below ground for 0.2 ns at ff, holding mn7 at VDD + 7 mV. A
+wider dummy mn13 (1 um) removed that, and the worst device became mn4 at 1.986 V, the
+bottom plate of C3 a few millivolts below ground. The row bootstrap_stress stays on
+signoff/pending with two attempts recorded.
+
 ## Whole converter
 
 **The adc bench took over 25 CPU minutes.** The transient's output step of 0.2 ns also
@@ -131,11 +170,12 @@ bench and the 16-clock wait it gave 3, 5, 0, 4 at ss and 3, 6, 1, 6 at ff, each 
 1 raw code. These were single runs outside CI. Which of the two changes removed the error
 was not isolated, and the row that holds the words stays at tt.
 
-**Driver sizes are written in three places.** Per-weight driver subcircuits in
-driver.spice were tried so that each size stands once, but signoff adds a cell's file to a
-deck only when the deck instantiates the cell by its own name, and the bootstrap bench then
-failed with an unknown subcircuit. The sizes stay written out in sar_core.spice,
-benches/bootstrap.sp and benches/dac_settling.sp, against the table in driver.spice.
+**Driver sizes written in three places.** Per-weight driver subcircuits in driver.spice
+failed, because signoff adds a cell's file to a deck only when the deck instantiates the
+cell by its own name. A separate level file was then avoided too, because ngspice resolves
+a relative `.include` against the folder of the including file, and the planted-errors
+copy of sar_core in the run folder would lose it. The sizes now stand once, in the
+driver_bank subcircuit of sar_core.spice, which the front-end benches include by `$ROOT`.
 
 ## Capacitor array layout
 
