@@ -35,33 +35,59 @@ rises 114 clocks after reset release. The sequencer is described in tests/logic/
 
 ## Characteristics
 
-Figures are from the schematic with estimated wire loads, from the sign-off run of this
-revision (benches adc, power, comparator, comparator_noise, bootstrap and dac_settling).
-Offset and gain error are not trimmed and are not specified.
+Figures are from the sign-off run of `signoff run signoff/sar_adc.toml` recorded with this
+revision (benches adc, power, comparator, comparator_noise, comparator_offset, bootstrap
+and dac_settling). Each bench simulates the extracted capacitor array, drawn by
+layout/cdac.py, with the other blocks as schematics with estimated wire loads. Offset and
+gain error are not trimmed and are not specified.
 
 | Parameter | tt | ss | ff | Unit |
 |---|---|---|---|---|
 | Resolution | 10 | 10 | 10 | bits |
 | Conversion rate | 1 | 1 | 1 | MS/s |
 | Calibration time from reset release | 114 | 114 | 114 | clocks |
-| Middle codes against the end-point line | 0.5 | 0.5 | 0.5 | LSB |
-| Window-edge codes against the end-point line | 0.55 | 0.55 | 0.55 | LSB |
-| Comparator resolve time, 1 mV | 0.57 | 1.01 | 0.41 | ns |
-| Comparator input-referred noise | 0.125 | 0.096 (0.136 at 105 C) | 0.163 | mV rms |
-| Preamplifier gain | 8.1 | 9.4 | 6.9 | V/V |
-| DAC residue at the latch instant | 0.002 | 0.001 | 0.21 | raw codes |
-| Input switch gate drive at 1.5 V input | 1.57 | 1.43 | 1.68 | V |
-| VDD current | 54 | 51 | 61 | uA |
-| VREF current | 50 | 51 | 50 | uA |
-| Analog power | 182 | 170 | 206 | uW |
+| Calibration words b7, b8, b9, b10 | 0, 0, 1, 0 | 0, 0, 0, 0 | 0, 0, 1, 0 | raw codes |
+| Middle codes against the end-point line | 0.001 | 0.5 | 0.001 | LSB |
+| Window-edge codes against the end-point line | 0.316 | 0.553 | 0.316 | LSB |
+| Offset before trim | 0.5 | 0 | 0.5 | LSB |
+| Gain error before trim | 0.12 | 0.02 | 0.12 | % |
+| Comparator resolve time, 1 mV | 0.66 | 1.14 | 0.48 | ns |
+| Comparator input-referred noise (preamplifier and latch) | 0.161 | 0.117 (0.166 at 105 C) | 0.211 | mV rms |
+| Preamplifier gain | 8.05 | 9.44 | 6.86 (6.50 at 1.62 V) | V/V |
+| Comparator offset, 20 mismatch seeds | 3.83 worst | | | mV |
+| DAC settling at the latch instant | 0.0013 | 0.048 | 0.0007 | raw codes |
+| Top-plate leakage at the ends of the range | 0.008 | 0.006 | 0.016 | raw codes |
+| Lowest top plate at the first decision | -0.088 | -0.122 | -0.058 | V |
+| Attenuation at the top plates | 0.862 | 0.882 | 0.834 | |
+| Input switch gate drive at 1.5 V input | 1.52 | 1.39 | 1.62 | V |
+| Analog power (VDD, VREF and IBIAS) | 195 | 181 | 220 | uW |
 
 The power of the sequencer is not included. It comes from the OpenROAD flow, which is
 not run yet.
+
+## Capacitor array
+
+One side of the array is drawn in a 145.7 um x 145.9 um cell (21,250 um2) by
+layout/cdac.py: 2176 units of cap_mim_m3_1 (1 um x 1 um) placed common-centroid in a
+49 x 49 grid with grounded dummies, bottom plates joined on met3 along their columns,
+and the top plate a met4 line over every row above a met2 shield. The run of
+`signoff run signoff/cdac.toml` recorded with this revision passes DRC (KLayout and
+Magic), LVS and extraction. Its extraction gives a unit of 2.84 fF at tt (3.65 fF at
+ss, 2.17 fF at ff), a top-plate parasitic of 2.0 to 3.3 % of the total at the top plate,
+and errors of the uncalibrated weights (b6 to b0 and the pair) of at most 0.064 raw code
+(ff). The calibrated weights at tt are b10 -0.51, b9 +0.76, b8 -0.13 and b7 -0.06 raw
+code. Inside the array the columns of b6 to b3 and of the pair couple up to 5.6 fF to
+neighbouring weights, above the goal of 1 fF; the lines are driven, so the weights are
+not moved.
+
+![Layout of one side of the capacitor array](cdac_layout.png)
 
 ## Conditions of the benches
 
 Inputs are driven through 500 ohm, the clock has 200 ps edges, and VREF comes from 1.5 V
 through 1 ohm and 1 nH. IBIAS is a 10 uA source from VDD. The corners are tt (1.8 V,
 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 105 C, low).
-The comparator noise is a .noise estimate integrated over the preamplifier bandwidth,
-because ngspice has no periodic noise analysis.
+The comparator noise is a .noise estimate of the preamplifier integrated over its
+bandwidth, with the latch's own noise estimated from its integration phase and divided by
+the preamplifier gain, because ngspice has no periodic noise analysis. The crossings of
+the ranges are in doc/crossings.md.

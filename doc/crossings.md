@@ -1,0 +1,67 @@
+# Crossings of the ranges
+
+The sign-off corners put the slow process with low supply, cold and high passives, and the
+fast process with high supply, hot and low passives. The crossings below are the other
+combinations that the specification's ranges allow. Each block's short benches were run
+once at each of them, outside CI, with the drawn and extracted capacitor array and the
+other blocks as schematics, and then the whole converter at the crossing that was worst for
+its blocks. Both runs were made by
+
+    make crossings
+
+which calls `signoff sim benches/crossings.toml` (that configuration includes
+signoff/sar_adc.toml and adds the six crossings as corners) and leaves its tables in
+build/crossings/blocks/spec/table.md and build/crossings/adc/spec/table.md. The figures
+below were copied from those tables and run logs of the run recorded with this revision.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_passives_low | ss | 1.62 V | -40 C | low |
+| ss_cold_passives_high | ss | 1.62 V | -40 C | high (the ss corner) |
+| ff_hot_low_supply_passives_high | ff | 1.62 V | 105 C | high |
+| ff_hot_low_supply_passives_low | ff | 1.62 V | 105 C | low |
+| tt_passives_high | tt | 1.8 V | 27 C | high |
+| tt_passives_low | tt | 1.8 V | 27 C | low |
+
+## Blocks
+
+| Crossing | Resolve time, 1 mV (ns) | Comparator stress (V) | Preamplifier gain | Comparator noise (mV rms), at the crossing and at 105 C | Switch gate drive at 1.5 V (V) | Bootstrap stress (V) | DAC settling (raw codes) | Top-plate leakage (raw codes) | Lowest top plate (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_passives_low | 1.155 | 1.65 | 7.48 | 0.145, 0.200 | 1.337 | 1.93 | 0.0024 | 0.0095 | -0.090 |
+| ss_cold_passives_high | 1.143 | 1.65 | 9.44 | 0.117, 0.166 | 1.392 | 1.98 | 0.0478 | 0.0063 | -0.122 |
+| ff_hot_low_supply_passives_high | 0.689 | 1.65 | 7.06 | 0.191 | 1.376 | 1.72 | 0.0015 | 0.0024 | -0.058 |
+| ff_hot_low_supply_passives_low | 0.667 | 1.62 | 6.50 | 0.213 | 1.317 | 1.66 | 0.0007 | 0.0131 | -0.040 |
+| tt_passives_high | 0.667 | 1.80 | 8.90 | 0.147, 0.173 | 1.551 | 1.87 | 0.0043 | 0.0039 | -0.100 |
+| tt_passives_low | 0.662 | 1.80 | 7.08 | 0.180, 0.205 | 1.490 | 1.81 | 0.0003 | 0.0149 | -0.074 |
+| Limit | at most 8 | at most 1.98 | | at most 0.6 at ss, 105 C; target 0.25 | at least 1.2 | at most 1.98 | at most 0.25 | at most 0.05 | |
+
+Every block works at every crossing and meets each row that its bench carries. The
+highest comparator noise, 0.213 mV at ff, 105 C, 1.62 V with low passives, is within the
+0.25 mV target of the noise budget. The bootstrap's stress reaches 1.98 V at ss, -40 C with
+high passives, which is the ss corner itself. The leakage figure is an upper bound: it
+compares each run with a reference whose top-plate switches are held at -0.3 V, and so it
+also holds the small difference of their gate charge, which is why it reads higher at tt
+than at 105 C.
+
+The preamplifier gain once fell to 1.0 at ff, 105 C with high resistors. At the crossing
+ff, 105 C, 1.62 V with high passives it is 7.06. No sign-off corner with `at` can state
+passives against transistors, so that case is kept on signoff/pending, and the row
+preamp_gain_fast_low_supply holds the gain at ff, 1.62 V (6.50, at least 5).
+
+## Whole converter
+
+The adc bench ran from start 0 at ff_hot_low_supply_passives_high, where the attenuation
+is highest and the supply lowest for the bootstrap, and the planted-error run with it.
+
+| Figure | Start 0 | Planted errors |
+|---|---|---|
+| Clocks to READY | 114 | 114 |
+| CAL_FAULT | 0 | 0 |
+| Words b7, b8, b9, b10 | 0, 0, 0, 0 | 2, 4, -1, 1 |
+| Codes of the eight DC points | 25, 256, 383, 511, 513, 640, 768, 998 | 26, 257, 385, 512, 514, 642, 770, 1001 |
+| Middle codes against the end-point line | 0.5 LSB | 0.502 LSB |
+| Window-edge codes against the line | 0.447 and 0.553 LSB | |
+| Each eps against the simulated array's own error | | 0.991 raw code at most |
+| Offset, gain error (before any trim) | 0 LSB, 0.02 % | |
+
+Every row of the adc bench is met there.
