@@ -10,7 +10,7 @@ setup: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 layout: setup

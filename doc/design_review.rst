@@ -181,9 +181,9 @@ calibration arithmetic.
 Reviews of changes to the plan
 ------------------------------
 
-Each change to the architecture was read by a reviewer who had only the specification,
-the plan and the change, and who worked concrete cases with hand calculation and runs of
-single kit devices.
+Each change to the architecture was reviewed from the specification, the plan and the
+change alone, with concrete cases worked by hand calculation and by runs of single kit
+devices and small circuits built from the change's description.
 
 .. list-table::
    :header-rows: 1

@@ -88,11 +88,12 @@ The converter at the typical corner, with the drawn array built first:
 
 It makes two whole-converter runs side by side, from start 0 and from start 0 with the
 planted capacitor errors, and prints each run's calibration words and codes as they land.
-On 8 cores it took about 6 minutes. It ends by printing its table
-(build/signoff/adc_tt/spec/table.md) and exits with status 1, because signoff sim exits 1
-while a row of the bench has no figure, and the row model_agreement has none until the
-real-number model is built. Every other row of the bench is printed as met or missed
-above that.
+From a fresh clone on 8 cores it took 4 minutes 48 seconds, the set-up of build/venv
+included. It ends by printing its table (build/signoff/adc_tt/spec/table.md) and fails:
+signoff sim exits with status 1 while a row of the bench has no figure, and the row
+model_agreement has none until the real-number model is built, so make reports
+"Error 1" and exits with status 2. Every other row of the bench is printed as met or
+missed above that.
 
 Every test and the whole sign-off, as CI runs it:
 
