@@ -99,8 +99,9 @@ Every test and the whole sign-off, as CI runs it:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. The sign-off runs of both
-configurations took 10.6 minutes on 8 cores here.
+`.ci/run` installs what is missing and calls `make test`. On a clean clone in a path with
+capitals and with an empty HOME it took 702 s on 8 cores, ending SIGNOFF OPEN for
+sar_adc, with every open item on signoff/pending, and SIGNOFF PASS for cdac.
 
 ## Tools
 
