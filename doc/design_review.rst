@@ -151,7 +151,7 @@ calibration arithmetic.
        the specification stand on no list.
      - serious
      - make adc follows the runs' logs and prints each word and code as it lands, names
-       its table and says why it exits 1; the logic is passed to d_cosim by a path
+       its table and says why signoff sim exits 1; the logic is passed to d_cosim by a path
        relative to the run folder; the adc bench prints offset_lsb and gain_error_pct at
        every corner, start state and seed; signoff/pending lists every part not built.
      - make adc from a clone in a path with capitals and an empty HOME; the adc bench's

@@ -46,7 +46,8 @@ xop2 lnb ln VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * the device above it beyond VDD
 xsetq q lnb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04
 xsetqb qb lpb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04
-* keepers, long so that a set device overpowers them by about four to one
+* keepers: the nmos is long so that a set device overpowers it by about four to one, and the
+* pmos is 1 um because at 0.42 um a set device's gate kicked q 6 mV past VDD for 0.2 ns at ff
 xholdqp q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xholdqn q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xholdqbp qb q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

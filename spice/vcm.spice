@@ -17,10 +17,11 @@ xcdec1 VDD vcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=15 ad=14.5 as=14.5 pd=
 xcdec2 VDD vcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=15 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * top-plate switches
-* standard threshold, because at the first decision a top plate reaches VCM - 0.75 a, about
-* -0.09 V at ff with the drawn array, where an lvt switch with its gate at ground leaks 19 to
-* 50 nA at 105 C and this one 0.4 to 1.6 nA. 16 um keeps the on-resistance near 205 ohm at
-* ss, -40 C, 1.62 V with its source at 0.6 V, about that of the lvt 8 um it replaces
+* standard threshold, because at the first decision a top plate reaches VCM - 0.75 a, -0.06 V
+* at ff and -0.12 V at ss with the drawn array (runs of benches/dac_settling.sp), and at
+* -0.064 to -0.106 V and 105 C an lvt 8 um with its gate at ground leaks 19 to 50 nA, this one
+* 0.4 to 1.6 nA. 16 um keeps the on-resistance near 205 ohm at ss, -40 C, 1.62 V with its
+* source at 0.6 V, about that of the lvt 8 um it replaces
 xtopp TOPP SAMPLE vcm VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtopn TOPN SAMPLE vcm VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends vcm

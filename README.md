@@ -61,7 +61,8 @@ with all four words at zero. The word of b9 is the drawn array's own error: b9 i
 code heavy at tt in the extraction. Offset and gain error are given before any trim and
 bind nothing. They are 0.5 LSB and 0.12 % at tt and ff, 0 LSB and 0.02 % at ss, and -1 to
 2 LSB and 0.02 % over the three mismatch seeds at tt. Each side's drawn array measures
-145.7 um x 145.9 um (cdac.area_um2 = 21,250 um2).
+145.7 um x 145.9 um (cdac.area_um2 = 21,250 um2), against the plan's budget of about
+12,100 um2, which is listed on signoff/pending.
 
 The bootstrap's device stress at ff is 6 mV over its row, and that row stands on
 signoff/pending with the model rows, the total power and the flow rows. The crossings of

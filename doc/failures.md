@@ -197,3 +197,20 @@ must be 1.2 um apart or merged, so the close gaps of the ring are filled with me
 as an index into the variable, so nothing was altered; the deck writes `@v{$port}[acmag]`.
 A one-point AC analysis gives a scalar, and `destroy` drops the stored vectors, so the
 values are kept in variables.
+
+## Benches and scripts
+
+**Planted units unknown beside the extracted array.** The adc bench added its planted units
+as instances of cdac_u1, which the flat extraction of the drawn array does not define, and
+ngspice stopped with an unknown subcircuit. The units are now kit MIM devices.
+
+**Planted words off by 2 raw codes with the drawn array.** Against the planted units alone,
+the measured eps of b9 read -7 for -9 at tt, because the drawn b9 is 0.76 raw code heavy by
+itself and a bare kit unit lacks the 0.19 fF of wiring of an array unit. The row now holds
+each eps against the errors of the array that the run simulates, taken from a short AC run
+of the same extracted cdac with the planted units added (0.989 raw code at tt).
+
+**make adc showed the codes of the previous run.** The log follower read the old logs
+before signoff emptied the output folder, and then read the new logs from the old offsets.
+The target removes the folder first, and the follower starts again on a log that shrank.
+
