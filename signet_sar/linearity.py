@@ -1,4 +1,4 @@
-"""Static figures of the DC points of the adc bench."""
+"""Static figures of the DC points of the adc bench and of the model's ramp."""
 
 from dataclasses import dataclass
 
@@ -85,4 +85,27 @@ def offset_gain(points):
     low, high = _ends(main_points(points))
     slope = (high.code - low.code) / (high.fraction - low.fraction)
     at_zero = low.code - slope * low.fraction
+    return at_zero - IDEAL_MIDSCALE, 100 * (slope / IDEAL_SLOPE - 1)
+
+
+def ramp_offset_gain(codes, low, step, vref, span=0.98):
+    """Offset in LSB and gain error in percent of a ramp record, from a least-squares line.
+
+    Sample j of the record converts the differential input low + j step. The line is fitted
+    to the samples within +-span of full scale, so that the clipped ends do not pull it, and
+    is held against the ideal line code = 511.5 + 512 x of offset_gain. An ideal array
+    gives +0.25 LSB, because the raw code of half an LSB is rounded up at its halves.
+    """
+    import numpy
+
+    codes = numpy.asarray(codes, dtype=float)
+    if codes.size < 1024:
+        raise MeasurementError(f"a ramp of {codes.size} samples is too short for a line")
+    if step <= 0 or vref <= 0:
+        raise MeasurementError("the ramp must rise, and vref must be positive")
+    fraction = (low + step * numpy.arange(codes.size)) / vref
+    inside = numpy.abs(fraction) <= span
+    if fraction[0] > -span or fraction[-1] < span:
+        raise MeasurementError(f"the ramp from {fraction[0]:.3f} to {fraction[-1]:.3f} of full scale does not span +-{span}")
+    slope, at_zero = numpy.polyfit(fraction[inside], codes[inside], 1)
     return at_zero - IDEAL_MIDSCALE, 100 * (slope / IDEAL_SLOPE - 1)

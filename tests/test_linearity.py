@@ -1,6 +1,6 @@
 import pytest
 
-from signet_sar.linearity import DcPoint, MeasurementError, line_error_lsb, offset_gain, window_errors_lsb
+from signet_sar.linearity import DcPoint, MeasurementError, line_error_lsb, offset_gain, ramp_offset_gain, window_errors_lsb
 
 LSB = 2 / 1024
 FRACTIONS = [-0.95, -0.5, -0.25, -LSB, LSB, 0.25, 0.5, 0.95]
@@ -98,3 +98,37 @@ def test_gain_error_of_a_short_and_a_doubled_scale():
 def test_offset_needs_both_end_codes():
     with pytest.raises(MeasurementError):
         offset_gain(points()[1:])
+
+
+def ramp(offset_lsb=0.0, gain=1.0, samples=20000, vref=1.5):
+    import numpy
+
+    low, high = -1.01 * vref, 1.01 * vref
+    step = (high - low) / (samples - 1)
+    fraction = (low + step * numpy.arange(samples)) / vref
+    codes = numpy.clip(numpy.floor(511.5 + offset_lsb + 512 * gain * fraction + 0.5), 0, 1023)
+    return codes.astype(int), low, step, vref
+
+
+def test_ramp_of_an_ideal_rounding_converter_has_no_offset_or_gain_error():
+    offset, gain = ramp_offset_gain(*ramp())
+    assert offset == pytest.approx(0.0, abs=0.01)
+    assert gain == pytest.approx(0.0, abs=0.01)
+
+
+def test_ramp_gives_a_known_offset_with_its_sign():
+    assert ramp_offset_gain(*ramp(offset_lsb=3.0))[0] == pytest.approx(3.0, abs=0.02)
+    assert ramp_offset_gain(*ramp(offset_lsb=-3.0))[0] == pytest.approx(-3.0, abs=0.02)
+
+
+def test_ramp_gives_a_known_gain_error_with_its_sign():
+    assert ramp_offset_gain(*ramp(gain=0.98))[1] == pytest.approx(-2.0, abs=0.02)
+    assert ramp_offset_gain(*ramp(gain=1.01))[1] == pytest.approx(1.0, abs=0.02)
+
+
+def test_ramp_that_does_not_reach_both_ends_fails():
+    codes, low, step, vref = ramp()
+    with pytest.raises(MeasurementError):
+        ramp_offset_gain(codes[: len(codes) // 2], low, step, vref)
+    with pytest.raises(MeasurementError):
+        ramp_offset_gain(codes[:100], low, step, vref)

@@ -8,7 +8,7 @@ mkdir -p "$out"
 rm -f "$out/sar_logic_tb.vvp" "$out/bench.log"
 
 iverilog -g2012 -Wall -o "$out/sar_logic_tb.vvp" \
-  rtl/sar_logic.sv tests/logic/charge_balance.sv tests/logic/sar_logic_tb.sv
+  rtl/sar_logic.sv model/sar_model.sv tests/logic/sar_logic_tb.sv
 vvp -n "$out/sar_logic_tb.vvp" | tee "$out/bench.log"
 
 # a run that stopped early has no summary, and must not pass

@@ -25,8 +25,12 @@ module sar_logic_tb;
     .data(data), .valid(valid), .ready(ready), .cal_fault(cal_fault)
   );
 
-  charge_balance analog (
-    .clk(clk), .hi(hi), .lo(lo), .sample_in(sample_in), .sample_top(sample_top), .comp(comp)
+  real vip = 0.75;
+  real vin = 0.75;
+
+  sar_model analog (
+    .vdd(1.8), .vss(0.0), .vref(VREF), .ibias(10e-6), .vip(vip), .vin(vin),
+    .clk(clk), .sample_in(sample_in), .sample_top(sample_top), .pump(pump), .hi(hi), .lo(lo), .comp(comp)
   );
 
   // shortest and longest allowed waits, ideal arrays, input at zero
@@ -43,8 +47,10 @@ module sar_logic_tb;
     .data(short_data), .valid(short_valid), .ready(short_ready), .cal_fault(short_fault)
   );
 
-  charge_balance short_analog (
-    .clk(clk), .hi(short_hi), .lo(short_lo), .sample_in(short_in), .sample_top(short_top), .comp(short_comp)
+  sar_model short_analog (
+    .vdd(1.8), .vss(0.0), .vref(VREF), .ibias(10e-6), .vip(0.75), .vin(0.75),
+    .clk(clk), .sample_in(short_in), .sample_top(short_top), .pump(short_pump), .hi(short_hi), .lo(short_lo),
+    .comp(short_comp)
   );
 
   sar_logic #(.WAIT_CLOCKS(22)) long_dut (
@@ -53,8 +59,10 @@ module sar_logic_tb;
     .data(long_data), .valid(long_valid), .ready(long_ready), .cal_fault(long_fault)
   );
 
-  charge_balance long_analog (
-    .clk(clk), .hi(long_hi), .lo(long_lo), .sample_in(long_in), .sample_top(long_top), .comp(long_comp)
+  sar_model long_analog (
+    .vdd(1.8), .vss(0.0), .vref(VREF), .ibias(10e-6), .vip(0.75), .vin(0.75),
+    .clk(clk), .sample_in(long_in), .sample_top(long_top), .pump(long_pump), .hi(long_hi), .lo(long_lo),
+    .comp(long_comp)
   );
 
   wire [41:0] outputs       = {hi, lo, sample_in, sample_top, pump, data, valid, ready, cal_fault};
@@ -111,7 +119,7 @@ module sar_logic_tb;
 
   task automatic use_offset(input real codes);
     offset_codes = codes;
-    analog.offset_codes = codes;
+    analog.offset_v = codes * analog.code_step();
   endtask
 
   // expected measurements and words
@@ -311,7 +319,8 @@ module sar_logic_tb;
 
   // starts and ends just after the edge of clock 0
   task automatic convert(input int number, input real differential, output int code);
-    analog.set_input(differential);
+    vip = 0.75 + differential / 2.0;
+    vin = 0.75 - differential / 2.0;
     repeat (16) @(posedge clk);
     #1;
     if (valid !== 1'b1)
@@ -579,7 +588,7 @@ module sar_logic_tb;
 
     use_errors(0.0, 0.0, 0.0, 0.0);
     use_offset(-0.1);
-    analog.tau = 5.0;
+    analog.settle_tau = 5.0;
     calibrate(5);
 
     // the last DAC step lags by 0.12 codes, so the settled model does not apply
@@ -590,7 +599,7 @@ module sar_logic_tb;
     end
     expected_fault = 1'b0;
     check_words(5);
-    analog.tau = 0.0;
+    analog.settle_tau = 0.0;
   endtask
 
   task automatic pump_rest;
@@ -656,7 +665,11 @@ module sar_logic_tb;
     check_code(7, input_for(1500.6), code);
   endtask
 
+  // the expected words and codes are exact, so the model runs without its noise
   initial begin
+    analog.noise_on = 1'b0;
+    short_analog.noise_on = 1'b0;
+    long_analog.noise_on = 1'b0;
     power_up();
     ideal();
     offset_tie();
