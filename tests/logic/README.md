@@ -73,7 +73,7 @@ cal_fault is set when any measurement ends at −64 or 191 or any word saturates
 
 ## Testbench
 
-The testbench, tests/logic/sar_logic_tb.sv, checks the sequencer against a real-valued stand-in of the analog part, tests/logic/charge_balance.sv. The stand-in holds both capacitor arrays in units (with per-weight errors), the dummy unit and a top-plate parasitic of 233 units, which gives a = 2048/(2176 + Cp/Cu) = 0.85. The bottom plates follow hi and lo, with the N side wired the other way round, and follow the inputs while sample_in is high. The top plates are held at VCM until sample_top falls. comp is evaluated on every falling clock edge, with a comparator offset in raw codes and an optional time constant for the last DAC step. Expected words and codes are computed in the testbench from the stated capacitor errors, from the balance of both arrays, and not from the arithmetic of the RTL.
+The testbench, tests/logic/sar_logic_tb.sv, checks the sequencer against the real-number model of the analog part, model/sar_model.sv, with the model's noise switched off. Its nominal arrays hold each weight in whole units (with per-weight errors set by the testbench), the dummy unit and a top-plate parasitic of 233 units, which gives a = 2048/(2176 + Cp/Cu) = 0.85. The nominal unit is a power of two, so that an exact balance resolves the same way in every run. The bottom plates follow hi and lo, with the N side wired the other way round, and follow the inputs while sample_in is high. The top-plate charge is frozen when sample_top falls. comp is evaluated on every falling clock edge, with a comparator offset and an optional time constant for the last DAC step. Expected words and codes are computed in the testbench from the stated capacitor errors, from the balance of both arrays, and not from the arithmetic of the RTL.
 
 Two more sequencers, with WAIT_CLOCKS = 0 and 22, run beside the main one on ideal arrays with a zero input.
 
