@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup layout tables adc crossings test unit signoff pending clean
+.PHONY: all setup layout tables adc model margin plots crossings test unit signoff pending clean
 
 all: test
 
@@ -33,6 +33,23 @@ adc: layout
 	  echo "signoff sim exited $$status. The row model_agreement has no figure until the real-number model is built, so signoff sim exits 1 even when every other row above is met."; \
 	fi; \
 	exit $$status
+
+# one run of the real-number model at tt, without mismatch samples
+model: layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+
+# the model's 20 seeds at each corner with the unit mismatch of the kit's libs.ref models
+# (2.8 %/sqrt(area)) in place of the 0.41 % that signoff loads; a missed row does not stop it
+MARGIN_OUT := build/margin
+margin: layout
+	-signoff sim $(CONFIG) model --corner tt,ss,ff --samples 20 --at mim_mismatch_pct=2.8 -j 8 --out $(MARGIN_OUT)
+	@echo "table: $(MARGIN_OUT)/spec/table.md"
+
+# datasheet curves from the last sign-off run (make signoff)
+plots: setup
+	$(VENV)/bin/python benches/plots.py worst build/signoff/sar_adc/spec
+	$(VENV)/bin/python benches/plots.py conversion build/signoff/sar_adc/spec/adc/tt_start_0
+	$(PYTHON_EXE) layout/plot.py
 
 CROSSINGS := ss_cold_passives_low,ss_cold_passives_high,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_passives_high,tt_passives_low
 CROSSING_ADC ?= ff_hot_low_supply_passives_high

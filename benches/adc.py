@@ -14,8 +14,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from signet_sar import linearity  # noqa: E402
+import model  # noqa: E402
+import model_params  # noqa: E402
+from signet_sar import linearity, records  # noqa: E402
 
 PERIOD_NS = 62.5
 RESET_CLOCKS = 4
@@ -66,6 +69,7 @@ def environment():
         "corner": env.get("SIGNOFF_CORNER", "?"),
         "seed": env.get("SIGNOFF_SEED", ""),
         "errors": int(float(env.get("SIGNOFF_ERRORS") or 0)),
+        "temp": float(env.get("SIGNOFF_TEMP") or 27),
     }
 
 
@@ -214,6 +218,7 @@ meas tran i_vdd avg i(vdd) from={ready_ns}n to={stop_ns}n
 meas tran i_vref avg i(vref_source) from={ready_ns}n to={stop_ns}n
 meas tran v_ibias avg v(ibias) from={ready_ns}n to={stop_ns}n
 echo "signet supply $&i_vdd $&i_vref $&v_ibias"
+wrdata waveforms.txt v(xcore.topp) v(xcore.topn) v(comp) v(clk)
 .endc
 .end
 """
@@ -243,14 +248,10 @@ def bit_errors(accumulated):
     return result
 
 
-def array_bit_errors(settings):
-    """The error each calibration measurement must find, from the array the run simulates.
+def array_charges(settings):
+    """Charge of each weight onto the held top plate, and of one added kit unit.
 
-    A short AC run of the corner's own cdac (extracted where it is drawn) gives the charge
-    of each weight onto the held top plate, and of one added kit unit. The raw code is the
-    unit of the lower array (b6 to b0 and the dummy over 128), which the measurement's SAR
-    resolves. Returns eps_k = c_k - sum of c_j for j from 7 to k - 1, less 128, with the
-    planted units on c_k.
+    A short AC run of the corner's own cdac (extracted where it is drawn).
     """
     ports = ["b10", "b9", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "pa", "pb", "bd"]
     sources = "\n".join(f"v{port} {port} 0 dc 0 ac 0" for port in ports)
@@ -282,7 +283,17 @@ echo "weight unit $&planted"
     found = dict(re.findall(r"^weight (\w+) (\S+)$", result.stdout, re.MULTILINE))
     if result.returncode != 0 or len(found) != len(ports) + 1:
         raise SystemExit(f"adc bench: the weight run failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    charge = {name: abs(float(value)) for name, value in found.items()}
+    return {name: abs(float(value)) for name, value in found.items()}
+
+
+def array_bit_errors(settings):
+    """The error each calibration measurement must find, from the array the run simulates.
+
+    The raw code is the unit of the lower array (b6 to b0 and the dummy over 128), which the
+    measurement's SAR resolves. Returns eps_k = c_k - sum of c_j for j from 7 to k - 1, less
+    128, with the planted units on c_k.
+    """
+    charge = array_charges(settings)
     unit = sum(charge[port] for port in ("b6", "b5", "b4", "b3", "b2", "b1", "b0", "bd")) / 128
     codes = {bit: (charge[f"b{bit}"] + PLANTED_UNITS.get(bit, 0) * charge["unit"]) / unit for bit in CALIBRATED_BITS}
     return {bit: codes[bit] - sum(codes[lower] for lower in CALIBRATED_BITS if lower < bit) - 128 for bit in CALIBRATED_BITS}
@@ -370,8 +381,32 @@ def main():
         print(f"window_high_error_lsb = {window['high']:.3f}")
     except linearity.MeasurementError as error:
         print(f"note: no line error: {error}")
-    print("note: the model is not built yet, so model_error_lsb is not computed")
+    compare_model(settings, converted[: len(points)])
     return 0
+
+
+def compare_model(settings, transistor_codes):
+    """The model with its noise off, at the same corner and seed, at the same DC points.
+
+    Its parameters come from the block runs of benches/model_params.py. With planted units
+    the model's weights carry the same kit units, from the AC run of one of them.
+    """
+    folder = settings["dir"]
+    parameters = model_params.measure(settings)
+    if settings["errors"]:
+        unit = array_charges(settings)["unit"]
+        for bit, units in PLANTED_UNITS.items():
+            for side in ("p", "n"):
+                parameters[f"cap_{side}{bit}"] += units * unit
+    binary = model.build(folder)
+    figures = model.run_model(settings, parameters, binary, quiet=True, points=True, ramp=False, tone=False)
+    kind, codes, _ = records.read_record(folder / "model_points.txt")
+    if kind != "points" or len(codes) != len(transistor_codes):
+        raise SystemExit(f"adc bench: the model gave a {kind} record of {len(codes)} codes")
+    print("model_codes " + " ".join(str(c) for c in codes))
+    for bit in CALIBRATED_BITS:
+        print(f"model_word_b{bit} = {figures[f'word_b{bit}']}")
+    print(f"model_error_lsb = {max(abs(int(a) - int(b)) for a, b in zip(codes, transistor_codes))}")
 
 
 if __name__ == "__main__":

@@ -54,6 +54,7 @@ module sar_model (
   real settle_error = 0.0;
   real settle_time = 0.0;
   real last_time = 0.0;
+  real track_time = 0.0;
   real target = 0.0;
   logic top_held = 1'b1;
   int  contention = 0;
@@ -217,13 +218,17 @@ module sar_model (
     return leak_i[k-1] + (leak_i[k] - leak_i[k-1]) * (v - leak_v[k-1]) / (leak_v[k] - leak_v[k-1]);
   endfunction
 
-  // bottom plate of a tracking weight: the input less the switch's lag behind its slope.
-  // The input is held between updates, and its slope counts only within one update interval
-  // of the last change, so that a held input has none.
-  function automatic real tracked(input int side, input real now);
-    real slope;
+  // bottom plate of a tracking weight after the time since the last event: a first-order
+  // approach through the switch toward the input less its lag behind the input's slope. The
+  // input is held between updates, and its slope counts only within one update interval of
+  // the last change, so that a held input has none.
+  function automatic real tracked(input int side, input real plate, input real now);
+    real slope, lag;
     slope = now - input_time[side] <= input_interval[side] ? input_slope[side] : 0.0;
-    return input_value[side] - track_lag(side, input_value[side]) * slope;
+    lag = track_lag(side, input_value[side]);
+    if (lag <= 0.0)
+      return input_value[side];
+    return input_value[side] - lag * slope + (plate - input_value[side] + lag * slope) * $exp(-(now - track_time) / lag);
   endfunction
 
   function automatic real settled(input real now);
@@ -262,7 +267,6 @@ module sar_model (
     logic was_tracking;
     now = $realtime;
     previous = settled(now);
-    advance(now);
     was_tracking = top_held;
 
     // bottom plates, the N drivers wired the other way round
@@ -276,12 +280,13 @@ module sar_model (
         bottom[P][i] = 0.0;
         bottom[N][i] = vref;
       end else if (i <= 10 && sample_in === 1'b1) begin
-        bottom[P][i] = tracked(P, now);
-        bottom[N][i] = tracked(N, now);
+        bottom[P][i] = tracked(P, bottom[P][i], now);
+        bottom[N][i] = tracked(N, bottom[N][i], now);
       end
     end
-    bottom[P][DUMMY] = sample_in === 1'b1 ? tracked(P, now) : 0.0;
-    bottom[N][DUMMY] = sample_in === 1'b1 ? tracked(N, now) : 0.0;
+    bottom[P][DUMMY] = sample_in === 1'b1 ? tracked(P, bottom[P][DUMMY], now) : 0.0;
+    bottom[N][DUMMY] = sample_in === 1'b1 ? tracked(N, bottom[N][DUMMY], now) : 0.0;
+    advance(now);
 
     // sampling instant: the top-plate charge is frozen, with its kT/C noise
     if (sample_top !== 1'b0 || was_tracking)
@@ -299,26 +304,27 @@ module sar_model (
     // several changes in one time step count as one DAC step
     settle_error = top_held ? 0.0 : previous - target;
     settle_time = now;
+    track_time = now;
   endtask
 
   always @(hi, lo, sample_in, sample_top)
     refresh();
 
-  // input updates
+  // input updates, after the plates have tracked the value held before
   always @(vip) begin
+    if (sample_in === 1'b1) refresh();
     input_interval[P] = $realtime - input_time[P];
     input_slope[P] = input_interval[P] > 0.0 ? (vip - input_value[P]) / input_interval[P] : 0.0;
     input_value[P] = vip;
     input_time[P] = $realtime;
-    if (sample_in === 1'b1) refresh();
   end
 
   always @(vin) begin
+    if (sample_in === 1'b1) refresh();
     input_interval[N] = $realtime - input_time[N];
     input_slope[N] = input_interval[N] > 0.0 ? (vin - input_value[N]) / input_interval[N] : 0.0;
     input_value[N] = vin;
     input_time[N] = $realtime;
-    if (sample_in === 1'b1) refresh();
   end
 
   always @(negedge clk) begin
