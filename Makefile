@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup layout tables adc model margin plots crossings test unit signoff pending clean
+.PHONY: all setup layout tables adc model margin plots flow area crossings test unit signoff pending clean
 
 all: test
 
@@ -44,6 +44,14 @@ MARGIN_OUT := build/margin
 margin: layout
 	-signoff sim $(CONFIG) model --corner tt,ss,ff --samples 20 --at mim_mismatch_pct=2.8 -j 8 --out $(MARGIN_OUT)
 	@echo "table: $(MARGIN_OUT)/spec/table.md"
+
+# the sequencer through the stock OpenROAD flow, with its slack, area and power
+flow:
+	bash flow/run.sh build/flow
+
+# area of the macro: the drawn array, the logic from the flow, the other blocks estimated
+area: layout
+	$(VENV)/bin/python -m signet_sar.area --gds build/gds/cdac.gds --flow-report build/flow/logs/sky130hd/sar_logic/base/6_report.json
 
 # datasheet curves from the last sign-off run (make signoff)
 plots: setup

@@ -132,12 +132,55 @@ def core_state_nodes():
     return nodes
 
 
+# supply groups of the power bench: instance of sar_core, its supply ports, group
+SUPPLY_GROUPS = {
+    "xbootp": ("VDD", "bootstrap"), "xbootn": ("VDD", "bootstrap"),
+    "xdriversp": ("VDD VREF", "drivers"), "xdriversn": ("VDD VREF", "drivers"),
+    "xsample_n_p": ("VDD", "drivers"),
+    "xvcm": ("VDD VREF", "vcm"), "xdecap": ("VREF", "decap"),
+    "xbias": ("VDD", "bias"), "xpreamp": ("VDD", "preamp"), "xlatch": ("VDD", "latch"),
+}
+GROUPS = ["bootstrap", "drivers", "vcm", "decap", "bias", "preamp", "latch"]
+
+
+def power_netlist(settings):
+    """A copy of sar_core whose blocks draw VDD and VREF through 0 V sources, one per group.
+
+    The VREF wiring load stays on the VREF port, so the groups' VREF currents add up to
+    less than the pin's by the charge of that load.
+    """
+    text = (ROOT / "spice/sar_core.spice").read_text()
+    lines = text.splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] in SUPPLY_GROUPS:
+            supplies, group = SUPPLY_GROUPS[words[0]]
+            for supply in supplies.split():
+                words = [f"{supply.lower()}_{group}" if word == supply else word for word in words]
+            lines[index] = " ".join(words)
+            found.add(words[0])
+    if found != set(SUPPLY_GROUPS):
+        raise SystemExit(f"adc bench: sar_core lacks {sorted(set(SUPPLY_GROUPS) - found)}")
+    sources = []
+    for group in GROUPS:
+        supplies = {supply for supplies, name in SUPPLY_GROUPS.values() if name == group for supply in supplies.split()}
+        for supply in sorted(supplies):
+            sources.append(f"vsense_{supply.lower()}_{group} {supply} {supply.lower()}_{group} 0")
+    text = "\n".join(lines).replace(".ends sar_core", "\n".join(sources) + "\n.ends sar_core")
+    copy = settings["dir"] / "sar_core_power.spice"
+    copy.write_text(text + "\n")
+    return copy, [source.split()[0] for source in sources]
+
+
 def core_netlist(settings):
     """sar_core as it is, or a copy with units added to b7, b8 and b10 of both arrays.
 
     The added units are kit devices rather than cdac_u1, which an extracted array lacks.
     """
     source = ROOT / "spice/sar_core.spice"
+    if settings.get("power"):
+        return power_netlist(settings)[0]
     if not settings["errors"]:
         return source
     extra = []
@@ -218,10 +261,37 @@ meas tran i_vdd avg i(vdd) from={ready_ns}n to={stop_ns}n
 meas tran i_vref avg i(vref_source) from={ready_ns}n to={stop_ns}n
 meas tran v_ibias avg v(ibias) from={ready_ns}n to={stop_ns}n
 echo "signet supply $&i_vdd $&i_vref $&v_ibias"
-wrdata waveforms.txt v(xcore.topp) v(xcore.topn) v(comp) v(clk)
+{group_measures(settings, ready_ns, stop_ns)}wrdata waveforms.txt v(xcore.topp) v(xcore.topn) v(comp) v(clk)
 .endc
 .end
 """
+
+
+def start_flow(folder):
+    """The sequencer through the stock flow, with its power at typical over conversions at 1 MS/s."""
+    handle = open(folder / "flow.log", "w")
+    return subprocess.Popen(["bash", str(ROOT / "flow/run.sh"), str(folder / "flow")], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_flow(folder, flow):
+    flow.wait()
+    log = (folder / "flow.log").read_text()
+    if flow.returncode != 0:
+        raise SystemExit(f"adc bench: the flow failed\n{log[-3000:]}")
+    found = re.findall(r"^logic_power_uw = (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SystemExit(f"adc bench: the flow printed {len(found)} logic_power_uw lines\n{log[-3000:]}")
+    return float(found[0])
+
+
+def group_measures(settings, ready_ns, stop_ns):
+    if not settings.get("power"):
+        return ""
+    lines = []
+    for name in power_netlist(settings)[1]:
+        lines.append(f"meas tran {name} avg i(v.xcore.{name}) from={ready_ns}n to={stop_ns}n")
+        lines.append(f'echo "signet group {name} $&{name}"')
+    return "\n".join(lines)
 
 
 def reset_release_ns():
@@ -313,6 +383,7 @@ def main():
     args = parser.parse_args()
 
     settings = environment()
+    settings["power"] = args.power
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
     vvp = compile_logic(folder)
@@ -320,10 +391,14 @@ def main():
     stop_ns = nominal_ready_ns() + (len(points) * CONVERSION_CLOCKS + 1) * PERIOD_NS
     (folder / "adc.sp").write_text(deck(settings, vvp, points, stop_ns))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    # the power bench makes its own flow run for the logic power, beside the transistors
+    flow = start_flow(folder) if args.power else None
     with open(folder / "adc.log", "w") as handle:
         result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
     log = (folder / "adc.log").read_text()
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        if flow:
+            flow.kill()
         print(log[-3000:])
         raise SystemExit("adc bench: ngspice failed")
 
@@ -358,7 +433,21 @@ def main():
     if abs(ready_ns - nominal_ready_ns()) > 1:
         raise SystemExit(f"adc bench: ready came at {ready_ns} ns, not at {nominal_ready_ns()} ns as the input schedule assumes")
     if args.power:
-        print("note: total_uw needs the logic power from the flow, which is not built yet; only analog_uw is printed")
+        groups = dict(re.findall(r"^signet group (\S+) (\S+)$", log, re.MULTILINE))
+        for group in GROUPS:
+            group_uw = 0.0
+            for supply, level in (("vdd", settings["vdd"]), ("vref", settings["vref"])):
+                name = f"vsense_{supply}_{group}"
+                if name in power_netlist(settings)[1]:
+                    if name not in groups:
+                        raise SystemExit(f"adc bench: no current of {name} in the log")
+                    group_uw += float(groups[name]) * level * 1e6
+            if group == "bias":
+                group_uw += v_ibias * settings["ibias"] * 1e6
+            print(f"{group}_uw = {group_uw:.2f}")
+        logic_uw = finish_flow(folder, flow)
+        print(f"logic_uw = {logic_uw:.2f}")
+        print(f"total_uw = {analog_uw + logic_uw:.2f}")
         return 0
 
     converted = [code for code, at in codes if at > ready_ns]

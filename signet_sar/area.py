@@ -15,7 +15,8 @@ TOP = "sar_core"
 DRAWN = ("cdac",)
 LOGIC = "sar_logic"
 FLOW_FORMATS = ("openroad-json",)
-FLOW_AREA_KEY = "finish__design__instance__area"
+# the footprint of the placed block, core and margins, rather than its cell area alone
+FLOW_AREA_KEY = "finish__design__die__area"
 
 # estimate rules
 # twice the gate area covers the diffusion and contacts of the long and wide devices that

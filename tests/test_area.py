@@ -71,7 +71,7 @@ def gds_file(path, unit=1e-6, name="cdac"):
 
 
 def flow_report(path, value=1234.5):
-    path.write_text(json.dumps({"finish__design__instance__area": value, "finish__timing__setup__ws": 1.0}))
+    path.write_text(json.dumps({"finish__design__die__area": value, "finish__timing__setup__ws": 1.0}))
     return path
 
 
@@ -166,10 +166,10 @@ def test_missing_flow_report_fails(tmp_path, files):
 
 
 @pytest.mark.parametrize("text, reason", [
-    ('{"finish__design__core__area": 10}', "has no finish__design__instance__area"),
-    ('{"finish__design__instance__area": 0}', "not a positive area"),
-    ('{"finish__design__instance__area": "ERR"}', "not a positive area"),
-    ("finish__design__instance__area 10", "not JSON"),
+    ('{"finish__design__instance__area": 10}', "has no finish__design__die__area"),
+    ('{"finish__design__die__area": 0}', "not a positive area"),
+    ('{"finish__design__die__area": "ERR"}', "not a positive area"),
+    ("finish__design__die__area 10", "not JSON"),
 ])
 def test_flow_report_without_an_area_fails(tmp_path, files, text, reason):
     gds, _, spice = files

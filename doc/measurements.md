@@ -91,7 +91,7 @@ instances, its area in um2 and its source, and then the total.
 | Source | Rule |
 |---|---|
 | drawn | bounding box of the top cell of the block's GDS, times its instances in sar_core (two for cdac, one each side) |
-| from the flow | `finish__design__instance__area` of the OpenROAD flow's JSON metrics file, the standard-cell area of sar_logic |
+| from the flow | `finish__design__die__area` of the OpenROAD flow's final JSON metrics file (6_report.json), the footprint of the placed sar_logic with its core margins |
 | estimate from devices | MOS 2 × W × L, res_high_po w × (l + 2 × 2.2 um) for the contact heads, MIM w × l |
 
 The factor of two on the gate area allows for diffusion and contacts of the long and wide
@@ -101,7 +101,7 @@ the larger of the two. Ideal capacitors in the decks stand for wire loads and ta
 area. The rules are set once, at the top of signet_sar/area.py, and the report prints them.
 
 The report fails with "no flow report" when the metrics file is not given or does not
-exist, and fails when it has no positive `finish__design__instance__area`. It also fails
+exist, and fails when it has no positive `finish__design__die__area`. It also fails
 without the GDS of cdac, on a GDS with more than one top cell, and on a device for which it
 has no rule. The flow is not built yet, so the command cannot give a total at this
 revision.
