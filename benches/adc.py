@@ -291,7 +291,7 @@ def group_measures(settings, ready_ns, stop_ns):
     for name in power_netlist(settings)[1]:
         lines.append(f"meas tran {name} avg i(v.xcore.{name}) from={ready_ns}n to={stop_ns}n")
         lines.append(f'echo "signet group {name} $&{name}"')
-    return "\n".join(lines)
+    return "\n".join(lines) + "\n"
 
 
 def reset_release_ns():
@@ -378,6 +378,17 @@ def parse_log(text):
 
 
 def main():
+    flows = []
+    try:
+        return run(flows)
+    finally:
+        # a bench that stops early must not leave its flow running
+        for flow in flows:
+            if flow.poll() is None:
+                flow.kill()
+
+
+def run(flows):
     parser = argparse.ArgumentParser()
     parser.add_argument("--power", action="store_true", help="the power bench: a few conversions, supply figures only")
     args = parser.parse_args()
@@ -393,12 +404,12 @@ def main():
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     # the power bench makes its own flow run for the logic power, beside the transistors
     flow = start_flow(folder) if args.power else None
+    if flow:
+        flows.append(flow)
     with open(folder / "adc.log", "w") as handle:
         result = subprocess.run(["ngspice", "-b", "adc.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
     log = (folder / "adc.log").read_text()
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
-        if flow:
-            flow.kill()
         print(log[-3000:])
         raise SystemExit("adc bench: ngspice failed")
 

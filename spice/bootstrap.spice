@@ -62,9 +62,11 @@ xmn7 GATE VDD tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32
 xmn12 tail track_b mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmn6 mid track_e VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * dummy, turned on by track_d as mn12 turns off, takes back the charge that mn12 leaves on
-* tail and GATE (about 20 mV below ground without it). 1 um rather than half of mn12's width
-* holds tail closer to ground at ff (ff run of benches/bootstrap.sp)
-xmn13 tail track_d tail VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail and GATE (about 20 mV below ground without it). 1.25 um is a compromise between two
+* corners of benches/bootstrap.sp. With 1 um GATE sat 5 mV below ground for 0.2 ns at a track
+* edge at ff (mn7 gate to drain 1.9855 V), and with 1.5 um the charge that mn13 leaves on tail
+* at the hold edge put 1.9852 V across mn7 at ss
+xmn13 tail track_d tail VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * track: c3 between IN and GATE
 * mn4 is long to slow the fall of lift, which spreads the charge that c3 hands to GATE.

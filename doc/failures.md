@@ -151,6 +151,20 @@ wider dummy mn13 (1 um) removed that, and the worst device became mn4 at 1.986 V
 bottom plate of C3 a few millivolts below ground. The row bootstrap_stress stays on
 signoff/pending with two attempts recorded.
 
+**mn4 and mp2 at 1.986 V at ff, third attempt.** Both hold VDD against the bottom plate of
+C3, which follows IN while tracking. When the top plates are released in the second
+conversion, IN falls 6.5 mV below ground for about 1.5 ns. The charge that the top-plate
+switches of both converters on the bench's one source release makes 4.5 mV of it, and a
+VCM still settling from VDD the rest. No size in the bootstrap moves this enough, because a
+quarter-width mn2 gains 0.6 mV and drags lift 20 mV below ground at the track edge. mn13 is
+now 1.25 um, which clears a second fault at ff (mn7 at 1.9855 V). Half-width dummy top-plate
+switches in vcm, a change of topology held for review, gave 1.9844 V at ff in a copy,
+still above the limit, because mn5, mp1 and the track_e inverter already sit between
+1.980 and 1.985 V at ff. The bench drives both of its converters from one 500 ohm source
+per input, so its dip is about twice what one converter makes on its own source. The row
+is held to the bench as it stands and stays on signoff/pending with three attempts
+recorded, its best figure 1.986 V.
+
 ## Whole converter
 
 **The adc bench took over 25 CPU minutes.** The transient's output step of 0.2 ns also
