@@ -29,9 +29,7 @@ adc: layout
 	pid=$$!; $(PYTHON) benches/follow_adc.py $(ADC_OUT) --pid $$pid; \
 	wait $$pid; status=$$?; cat build/adc_tt.txt; \
 	echo "table: $(ADC_OUT)/spec/table.md"; \
-	if [ $$status -ne 0 ]; then \
-	  echo "signoff sim exited $$status. The row model_agreement has no figure until the real-number model is built, so signoff sim exits 1 even when every other row above is met."; \
-	fi; \
+	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row above is missed or has no figure"; fi; \
 	exit $$status
 
 # one run of the real-number model at tt, without mismatch samples

@@ -118,12 +118,12 @@ def model_table(runs, title):
         ("Gain error before trim", "gain_error_pct", 2, True, "%"),
         ("Counting error of one code's DNL", "dnl_count_error_lsb", 3, True, "LSB"),
     ]
-    counts = [len(runs.folders("model", rf"{corner}_sample_\d+")) for corner in CORNERS]
+    counts = [len(runs.folders("model", rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+")) for corner in CORNERS]
     lines = [f"| {title} | tt | ss | ff | Unit |", "|---|---|---|---|---|"]
     for label, figure, digits, largest, unit in rows:
         cells = []
         for corner in CORNERS:
-            values = runs.values("model", rf"{corner}_sample_\d+", figure)
+            values = runs.values("model", rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+", figure)
             if figure in ("offset_lsb", "gain_error_pct"):
                 values = [abs(value) for value in values]
             cells.append(span(values, digits, largest))

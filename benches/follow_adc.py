@@ -30,8 +30,15 @@ def main():
 
     start = time.monotonic()
     offsets = {}
+    stages = set()
     while True:
         running = alive(args.pid)
+        # after ngspice, the model's block runs and the model itself at the same DC points
+        for marker, stage in (("comparator_offset.sp", "model parameters from the blocks"), ("model.log", "model with its noise off")):
+            for path in sorted(args.folder.glob(f"spec/adc/*/{marker}")):
+                if (path, stage) not in stages:
+                    stages.add((path, stage))
+                    print(f"[{time.monotonic() - start:5.0f} s] {path.parent.name}: {stage}", flush=True)
         for log in sorted(args.folder.glob("spec/adc/*/adc.log")):
             run = log.parent.name
             if log not in offsets:
