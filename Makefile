@@ -51,8 +51,9 @@ flow:
 area: layout
 	$(VENV)/bin/python -m signet_sar.area --gds build/gds/cdac.gds --flow-report build/flow/logs/sky130hd/sar_logic/base/6_report.json
 
-# datasheet curves from the last sign-off run (make signoff)
+# the datasheet's tables and curves from the last sign-off run (make signoff)
 plots: setup
+	$(VENV)/bin/python benches/characteristics.py --write doc/datasheet.md
 	$(VENV)/bin/python benches/plots.py worst build/signoff/sar_adc/spec
 	$(VENV)/bin/python benches/plots.py conversion build/signoff/sar_adc/spec/adc/tt_start_0
 	$(PYTHON_EXE) layout/plot.py
