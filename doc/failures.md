@@ -165,6 +165,25 @@ per input, so its dip is about twice what one converter makes on its own source.
 is held to the bench as it stands and stays on signoff/pending with three attempts
 recorded, its best figure 1.986 V.
 
+**C3 recharged at the first pump edge after power-up.** A supply ramp from 0 V leaves the
+top of C3 at 0.1 to 0.97 V and the pump nodes below VDD at reset release, while the pump
+pair stays within 1.82 V (the 2.5 to 2.7 V that the bootstrap bench shows from its start
+states does not occur in a real power-up). The first PUMP-high phase recharges C3 by up to
+1.5 V through mn10, and the rising top couples through mp1 onto lift, which only mp2
+holds. Lift stays 7 mV above VDD for 0.2 ns at ff, and mp2 and mn4 hold 1.987 V gate to
+drain. An mp2 of 1.68 um gives 1.9835 V in a copy, so that effect alone can be mended.
+
+**Bottom of C3 below ground at a track edge with IN held at 0 V.** When the input stays
+at 0 V and the bottom plates already sit at 0 V, nothing lifts IN at the track edge. The
+charge that C3 hands to GATE pulls bottom to -24 mV through mn5 and to -55 mV as mn5
+releases, and lift follows, holding mp2 at 2.00 V drain to source at ff (row
+bootstrap_powerup_stress). Three attempts were made in copies: mp2 at 1.68 and 2.52 um
+(2.002 and 2.004 V), a slower track_e (resistor lengths 10 to 14 um, 1.991 to 1.986 V,
+with mn5 then at 1.990 V gate to drain), and both together (1.986 V). Each size trades
+one device for another, so the row stays on signoff/pending until a change of topology
+has been reviewed. The bootstrap bench steps its inputs at every track edge and never
+shows this case.
+
 ## Whole converter
 
 **The adc bench took over 25 CPU minutes.** The transient's output step of 0.2 ns also
