@@ -481,8 +481,21 @@ def run(flows):
         print(f"window_high_error_lsb = {window['high']:.3f}")
     except linearity.MeasurementError as error:
         print(f"note: no line error: {error}")
-    compare_model(settings, converted[: len(points)])
+    if mismatch_sample(settings):
+        # the model's block runs draw their own mismatch at this seed, in other netlists than
+        # this run's, so their devices do not share this run's draws and no comparison holds
+        print("note: the model is compared with the transistors only without mismatch samples")
+    else:
+        compare_model(settings, converted[: len(points)])
     return 0
+
+
+def mismatch_sample(settings):
+    header = Path(settings["header"]).read_text()
+    switch = re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", header, re.MULTILINE | re.IGNORECASE)
+    if not switch:
+        raise SystemExit("adc bench: the header sets no MC_MM_SWITCH, so it cannot tell a mismatch sample")
+    return float(switch.group(1)) != 0
 
 
 def compare_model(settings, transistor_codes):

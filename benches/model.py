@@ -145,6 +145,40 @@ def run_model(settings, parameters, binary, *, quiet=False, points=False, ramp=T
     return simulate(folder, binary, arguments, f"{prefix}.log")
 
 
+def static_figures(folder, figures, settings):
+    kind, codes, _ = records.read_record(folder / "model_ramp.txt")
+    if kind != "ramp":
+        raise linearity.MeasurementError(f"model_ramp.txt holds a {kind} record")
+    static = density.code_density(codes)
+    offset, gain = linearity.ramp_offset_gain(codes, float(figures["ramp_low_v"]), float(figures["ramp_step_v"]), settings["vref"])
+    print(f"dnl_lsb = {abs(static.worst_dnl):.4f}")
+    print(f"dnl_signed_lsb = {static.worst_dnl:.4f}")
+    print(f"dnl_code = {static.worst_dnl_code}")
+    print(f"inl_lsb = {abs(static.worst_inl):.4f}")
+    print(f"inl_signed_lsb = {static.worst_inl:.4f}")
+    print(f"inl_code = {static.worst_inl_code}")
+    print(f"missing_codes = {len(static.missing_codes)}")
+    print(f"hits_per_code = {static.mean_hits:.1f}")
+    print(f"dnl_count_error_lsb = {static.counting_error_lsb:.4f}")
+    print(f"offset_lsb = {offset:.3f}")
+    print(f"gain_error_pct = {gain:.3f}")
+    return 1
+
+
+def dynamic_figures(folder):
+    kind, codes, attributes = records.read_record(folder / "model_tone.txt")
+    if kind != "tone":
+        raise linearity.MeasurementError(f"model_tone.txt holds a {kind} record")
+    dynamic = spectrum.coherent_spectrum(codes, attributes["cycles"])
+    print(f"sndr_db = {dynamic.sndr_db:.3f}")
+    print(f"sfdr_db = {dynamic.sfdr_db:.3f}")
+    print(f"thd_db = {dynamic.thd_db:.3f}")
+    print(f"enob = {dynamic.enob:.3f}")
+    print(f"tone_dbfs = {dynamic.signal_dbfs:.3f}")
+    print(f"tone_khz = {attributes['cycles'] * SAMPLE_RATE / TONE_SAMPLES / 1e3:.3f}")
+    return 1
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.parse_args()
@@ -162,41 +196,19 @@ def main():
     if settings["mim_mismatch_pct"] is not None:
         print(f"mim_mismatch_pct = {settings['mim_mismatch_pct']}")
 
+    # each record's figures stand on their own, so that a converter that clips its ramp still
+    # reports its SNDR; a record that gives no figure leaves its rows without a value
+    printed = 0
     try:
-        kind, codes, _ = records.read_record(folder / "model_ramp.txt")
-        if kind != "ramp":
-            raise linearity.MeasurementError(f"model_ramp.txt holds a {kind} record")
-        static = density.code_density(codes)
-        ramp_low = float(figures["ramp_low_v"])
-        ramp_step = float(figures["ramp_step_v"])
-        offset, gain = linearity.ramp_offset_gain(codes, ramp_low, ramp_step, settings["vref"])
+        printed += static_figures(folder, figures, settings)
     except (linearity.MeasurementError, KeyError, ValueError) as error:
-        raise SystemExit(f"model bench: no static figures: {error}")
-    print(f"dnl_lsb = {abs(static.worst_dnl):.4f}")
-    print(f"dnl_signed_lsb = {static.worst_dnl:.4f}")
-    print(f"dnl_code = {static.worst_dnl_code}")
-    print(f"inl_lsb = {abs(static.worst_inl):.4f}")
-    print(f"inl_signed_lsb = {static.worst_inl:.4f}")
-    print(f"inl_code = {static.worst_inl_code}")
-    print(f"missing_codes = {len(static.missing_codes)}")
-    print(f"hits_per_code = {static.mean_hits:.1f}")
-    print(f"dnl_count_error_lsb = {static.counting_error_lsb:.4f}")
-    print(f"offset_lsb = {offset:.3f}")
-    print(f"gain_error_pct = {gain:.3f}")
-
+        print(f"note: no static figures: {error}")
     try:
-        kind, codes, attributes = records.read_record(folder / "model_tone.txt")
-        if kind != "tone":
-            raise linearity.MeasurementError(f"model_tone.txt holds a {kind} record")
-        dynamic = spectrum.coherent_spectrum(codes, attributes["cycles"])
+        printed += dynamic_figures(folder)
     except (linearity.MeasurementError, KeyError, ValueError) as error:
-        raise SystemExit(f"model bench: no dynamic figures: {error}")
-    print(f"sndr_db = {dynamic.sndr_db:.3f}")
-    print(f"sfdr_db = {dynamic.sfdr_db:.3f}")
-    print(f"thd_db = {dynamic.thd_db:.3f}")
-    print(f"enob = {dynamic.enob:.3f}")
-    print(f"tone_dbfs = {dynamic.signal_dbfs:.3f}")
-    print(f"tone_khz = {attributes['cycles'] * SAMPLE_RATE / TONE_SAMPLES / 1e3:.3f}")
+        print(f"note: no dynamic figures: {error}")
+    if not printed:
+        raise SystemExit("model bench: neither record gave a figure")
     return 0
 
 

@@ -29,7 +29,8 @@ still missing is listed in signoff/pending.
      - Every calibrated bit is measured forward and reverse, the offset cancels inside
        its word, and the word is rounded once.
      - Logic bench case with offset 0.9 and eps = 0.2 (each word checked), the
-       calibration_clocks row, and the model rows (pending until the model is built).
+       calibration_clocks row, and the model rows model_dnl, model_missing_codes and model_sndr
+       over 20 mismatch seeds at tt, ss and ff.
    * - The comparator noise target applied only at ss 105 C, while the model runs at
        tt, ss -40 C and ff 105 C.
      - serious
@@ -53,7 +54,8 @@ still missing is listed in signoff/pending.
    * - 100 pF of VREF decoupling does not fit 0.012 mm2 at 5 fF/um2.
      - minor
      - 0.02 mm2 budgeted, MIM stacked over the MOS capacitor.
-     - Area report of the drawn block (pending: no layout yet).
+     - Area report (make area): the decoupling is not drawn yet, and its estimate from
+       devices is 24,000 um2, the MIM placed over the MOS capacitor.
    * - Nothing measures DAC settling. At tau = 10 ns the 64-code pair step is 3.9 codes
        short at the latch edge, raw codes 61 to 63 never occur and one output code is
        missing in each of 16 segments, while the ten DC points and the model pass.
@@ -63,7 +65,8 @@ still missing is listed in signoff/pending.
      - dac_settling bench at every corner, row dac_settling (top plates at the latch
        instant, with the VREF path). The preamplifier's own recovery is in the
        comparator bench, which resolves 1 mV right after a full-scale step. Feeding the
-       residue into the model is pending with the model.
+       residue into the model is done by the model bench, which takes its settling time
+       constant from this bench at the run's corner and seed.
    * - Every row passes with the calibration dead or its sign reversed, because the
        unit mismatch alone leaves only about 0.2 LSB uncorrected.
      - serious
@@ -108,7 +111,10 @@ calibration arithmetic.
      - Row bootstrap_stress (largest voltage held 0.2 ns between drain, gate and source
        of every bootstrap device, IN at 0 and 1.5 V, both start states, at most 1.98 V at
        every corner): 1.84 V at tt, 1.98 V at ss, 1.986 V at ff, so the row stands on
-       signoff/pending. Row bootstrap_overdrive stays met.
+       signoff/pending after three recorded attempts (doc/failures.md). Row
+       bootstrap_overdrive stays met. The power-up bench adds row bootstrap_powerup_stress,
+       which shows the same mechanism at a track edge with the input held at 0 V (2.00 V at
+       ff) and also stands on signoff/pending.
    * - L2. Coupling in a drawn array lands on the weights that no word corrects; one
        extra unit on b5 or pair B puts the worst DNL at 0.76 LSB.
      - serious
@@ -119,7 +125,8 @@ calibration arithmetic.
        b0 and the pair within 0.25 raw code at every corner; 0.064 at ff). Inside the
        array neighbouring columns of b6 to b3 and the pair couple up to 5.6 fF to other
        weights; the lines are driven, so the weights do not move, and the 1 fF goal is
-       not met there. The model's DNL rows on the extracted array wait for the model.
+       not met there. The model, which takes each weight of the extracted array at the run's
+       seed, meets row model_dnl at every corner (worst of 60 runs 0.52 LSB at ss).
    * - L3. At ff with passives high the settling row reads 0.231 raw code that is
        leakage of the lvt top-plate switch from a plate at -0.064 V, not settling.
      - serious
@@ -151,7 +158,8 @@ calibration arithmetic.
        the specification stand on no list.
      - serious
      - make adc follows the runs' logs and prints each word and code as it lands, names
-       its table and says why signoff sim exits 1; the logic is passed to d_cosim by a path
+       its table and exits with status 0 once every row of the bench is met; the logic is
+       passed to d_cosim by a path
        relative to the run folder; the adc bench prints offset_lsb and gain_error_pct at
        every corner, start state and seed; signoff/pending lists every part not built.
      - make adc from a clone in a path with capitals and an empty HOME; the adc bench's
@@ -162,7 +170,7 @@ calibration arithmetic.
      - Calibration is exercised by the planted units and by the drawn array's systematic
        errors (b10 -0.51 and b9 +0.76 raw code at tt).
      - Rows calibration_planted_words and calibration_planted_line; the margin run at
-       the libs.ref figure waits for the model (signoff/pending).
+       the libs.ref figure (make margin, 20 seeds at each corner, recorded in the datasheet).
    * - L8. DAC steps and the latch's reset drive the preamplifier outputs below ground,
        to -0.32 V at ff with the drawn array.
      - minor
@@ -209,7 +217,7 @@ devices and small circuits built from the change's description.
        56 uW (50 uA from VREF for a 30 kohm divider is 75 uW).
      - minor
      - The power figures come from the power bench, not from the plan's table.
-     - The power bench (analog_uw) and the pending total power row.
+     - The power bench by block, row power (total_uw with the flow's logic power).
    * - A 0.1 pF MIM load on each preamplifier output gives an output pole of 4.3 ns at tt
        and 5.6 ns at ss, 105 C, passives high, which with a 5 ns DAC leaves 1.1 to 1.9 raw
        codes at the latch instant and turns a 0.25 raw code decision after a 64-code step.

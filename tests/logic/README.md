@@ -97,4 +97,4 @@ Every case also checks the output waveform of each conversion and calibration cl
 | Run | Result |
 |---|---|
 | `make -s logic-bench` | cases = 8, failures = 0, unknown_outputs = 0 |
-| `make -s logic-synth` | cells = 1064 generic cells, 127 of them flops |
+| `make -s logic-synth` | cells = 1069 generic cells |
