@@ -8,6 +8,7 @@ Every figure is read from the `name = value` lines that a bench run printed. Wit
 the tables replace the block between the datasheet's generated-table markers.
 """
 import argparse
+import os
 import re
 import statistics
 import sys
@@ -89,6 +90,7 @@ def transistor_table(runs):
         ("Attenuation at the top plates", "dac_settling", r"{c}", "attenuation", 3, True, ""),
         ("Input switch gate drive at 1.5 V input", "bootstrap", r"{c}", "vgs_track_v", 2, False, "V"),
         ("Largest device voltage, bootstrap", "bootstrap", r"{c}", "stress_unrounded_v", 3, True, "V"),
+        ("Largest device voltage, bootstrap over a power-up", "bootstrap_powerup", r"{c}", "stress_unrounded_v", 3, True, "V"),
         ("Largest device voltage, comparator", "comparator", r"{c}", "stress_unrounded_v", 3, True, "V"),
         ("Analog power (VDD, VREF and IBIAS)", "power", r"{c}", "analog_uw", 1, True, "uW"),
         ("Logic power (flow report)", "power", r"{c}", "logic_uw", 1, True, "uW"),
@@ -96,9 +98,16 @@ def transistor_table(runs):
     ]
     lines = ["| Parameter | tt | ss | ff | Unit |", "|---|---|---|---|---|"]
     for label, bench, pattern, figure, digits, largest, unit in rows:
-        cells = [span(runs.values(bench, pattern.format(c=corner), figure), digits, largest) for corner in CORNERS]
+        cells = []
+        for corner in CORNERS:
+            values = runs.values(bench, pattern.format(c=corner), figure)
+            if figure in ("offset_lsb", "gain_error_pct"):
+                values = [abs(value) for value in values]
+            cells.append(span(values, digits, largest))
         if all(cell == "not run" for cell in cells):
             continue
+        # a bench that runs at one corner only leaves the others blank
+        cells = ["" if cell == "not run" else cell for cell in cells]
         lines.append(f"| {label} | {' | '.join(cells)} | {unit} |")
     offsets = runs.values("comparator_offset", r"tt_sample_\d+", "offset_size_mv")
     lines.append(f"| Comparator offset, {len(offsets)} mismatch seeds, worst (median) | {span(offsets, 2)} | | | mV |")
@@ -162,11 +171,11 @@ def area_table(spec):
     from signet_sar import area, linearity
 
     reports = sorted(Path(spec).glob("flow/*/flow/logs/sky130hd/sar_logic/base/6_report.json"))
-    gds = ROOT / "build/gds/cdac.gds"
-    if not reports or not gds.exists():
+    gds = Path("build/gds/cdac.gds")
+    if not reports or not (ROOT / gds).exists():
         return "The area report needs the flow bench's run and build/gds/cdac.gds."
     try:
-        rows = area.area_report([str(gds)], str(reports[0]))
+        rows = area.area_report([str(gds)], relative(reports[0]))
     except linearity.MeasurementError as error:
         return f"The area report failed: {error}"
     return f"Area from build/gds/cdac.gds and {relative(reports[0])}.\n\n" + area.format_report(rows)
@@ -192,7 +201,8 @@ def tables(spec, cdac, margin):
     parts = [
         f"Transistor figures, the capacitor array extracted and every other block a schematic with estimated wire loads, "
         f"from the runs in {relative(spec)}. Where a corner has several runs (start states or seeds) the worst is given, "
-        f"with the median in parentheses.",
+        f"with the median in parentheses. Offset and gain error are given as magnitudes. A blank cell is a corner "
+        f"at which the bench does not run.",
         "",
         transistor_table(runs),
         "",
@@ -209,7 +219,29 @@ def tables(spec, cdac, margin):
         ]
     if cdac and (Path(cdac) / "spec" / "cdac_weights").is_dir():
         parts += ["", f"Extracted array alone, from the runs in {relative(cdac)}/spec.", "", array_table(cdac)]
-    return {"characteristics": "\n".join(parts), "power and area": power_table(runs) + "\n\n" + area_table(spec)}
+    sections = [power_table(runs), flow_table(runs), area_table(spec)]
+    return {"characteristics": "\n".join(parts), "power and area": "\n\n".join(sections)}
+
+
+def flow_table(runs):
+    folders = runs.folders("flow", r"\w+")
+    if not folders:
+        return "The flow bench has not run."
+    figures = figures_of(folders[0])
+    rows = [
+        ("Detailed-route violations", "route_violations", 0, ""),
+        ("Worst setup slack, slow and fast corners, 5 % derate", "setup_slack_ns", 3, "ns"),
+        ("Worst hold slack, slow and fast corners, 5 % derate", "hold_slack_ns", 3, "ns"),
+        ("Standard cells, without fill and taps", "cells", 0, ""),
+        ("Standard-cell area", "logic_area_um2", 0, "um2"),
+        ("Core area", "core_area_um2", 0, "um2"),
+        ("Power at tt over 64 conversions at 1 MS/s", "logic_power_uw", 1, "uW"),
+    ]
+    lines = [f"The sequencer through the stock OpenROAD flow at 16 MHz, from the run in {relative(folders[0])}.", "",
+             "| Figure | Value | Unit |", "|---|---|---|"]
+    for label, name, digits, unit in rows:
+        lines.append(f"| {label} | {fmt(figures.get(name), digits)} | {unit} |")
+    return "\n".join(lines)
 
 
 def relative(path):
@@ -227,6 +259,7 @@ def main():
     parser.add_argument("--margin", default=ROOT / "build/margin/spec")
     parser.add_argument("--write")
     args = parser.parse_args()
+    os.chdir(ROOT)
     if not (Path(args.spec) / "adc").is_dir():
         raise SystemExit(f"no adc runs in {args.spec}")
     sections = tables(args.spec, args.cdac, args.margin)

@@ -28,11 +28,49 @@ with every other block (bootstrap, driver, preamp, latch, bias, vcm, decap) stil
 schematic with estimated wire loads. The real-number model takes its parameters from
 block runs at the same corner and mismatch seed, the extracted array's weights among
 them. The sequencer goes through the stock OpenROAD flow (sky130hd). The figures below
-come from the sign-off run of `make test` recorded with this revision, RESULT_RUN. The
+come from the sign-off run of `.ci/run` on a clean clone of commit d0587af in a path with
+capitals and an empty HOME (its run folders are build/signoff/sar_adc/spec/BENCH/...). The
 corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C,
 passives low).
 
-RESULT_TABLE
+| Row | Limit | Result | Worst at | Source | Bench |
+|---|---|---|---|---|---|
+| Clocks from reset release to READY | at most 120 | 114 | every corner and start state | extracted array | adc |
+| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | ss; 0.5 LSB in three mismatch seeds at tt | extracted array | adc |
+| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.553 LSB | ss | extracted array | adc |
+| Calibration sets no range fault | 0 | 0 | every corner | extracted array | adc |
+| Each measured error with 3, 6 and 5 units added to b7, b8 and b10 | within 1 raw code | 0.989 raw code | tt | extracted array | adc |
+| Middle codes with those units added | at most 2 LSB | 0.502 LSB | tt | extracted array | adc |
+| Model with its noise off against the transistors, ten DC points | within 1 LSB | 1 LSB | tt and ff | model and extracted array | adc |
+| Model DNL after calibration, 20 seeds at each corner | at most 0.75 LSB | 0.518 LSB | ss, seed 8 | model | model |
+| Model missing codes, 20 seeds at each corner | 0 | 0 | every run | model | model |
+| Model SNDR, -1 dBFS at 479.9 kHz, 20 seeds at each corner | at least 57 dB | 59.43 dB | ss, seed 14 | model | model |
+| Model SNDR at tt, 20 seeds (stretch) | at least 60 dB | 60.07 dB, met | tt, seed 12 | model | model |
+| Model DNL within 0.5 LSB (stretch) | at most 0.5 LSB | 0.518 LSB, missed in 2 of 60 runs | ss, seed 8 | model | model |
+| Model SNDR without mismatch, the row of the planted circuit fault | at least 57 dB | 60.62 dB | tt | model | model |
+| Comparator resolve time, 1 mV after a full-scale decision of the other sign | at most 8 ns | 1.14 ns | ss | extracted array | comparator |
+| Comparator input-referred noise (.noise estimate, latch included) | at most 0.6 mV at ss, 105 C | 0.166 mV | ss, 105 C | extracted array | comparator_noise |
+| Comparator noise at every corner (design target) | at most 0.25 mV | 0.211 mV | ff | extracted array | comparator_noise |
+| Preamplifier gain, ff at 1.62 V | at least 5 | 6.50 | ff, 1.62 V | extracted array | comparator_noise |
+| Comparator offset over 20 mismatch seeds | at most 50 mV | 3.83 mV | tt, seed 10 | extracted array | comparator_offset |
+| Comparator device stress, held 0.2 ns | at most 1.98 V | 1.98 V | ff | extracted array | comparator |
+| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.39 V | ss | extracted array | bootstrap |
+| Bootstrap device stress, held 0.2 ns | at most 1.98 V | 1.99 V (1.986 unrounded), not met | ff | extracted array | bootstrap |
+| Bootstrap device stress over a power-up from 0 V | at most 1.98 V | 2.00 V, not met | ff | extracted array | bootstrap_powerup |
+| DAC settling at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.048 raw code | ss | extracted array | dac_settling |
+| Top-plate leakage at the ends of the input range | at most 0.05 raw code | 0.016 raw code | ff | extracted array | dac_settling |
+| Uncalibrated weights (b6 to b0, pair) against their ideal shares | at most 0.25 raw code | 0.064 raw code | ff | extracted array | cdac configuration |
+| Total power at 1 MS/s, logic from the flow's report | at most 500 uW | 394.8 uW (193.3 analog, 201.5 logic) | tt | extracted array and flow | power |
+| Sequencer testbench around the model, and the reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | RTL and model | logic |
+| Routed sequencer: route violations, worst setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 1.231 ns, 0.116 ns | setup at the slow library corner, hold at the fast one | flow | flow |
+
+Two rows are not met, both on the bootstrap switches at ff. Devices that hold VDD against
+the bottom plate of C3 see 6 to 20 mV more than the highest supply of 1.98 V for a fraction
+of a nanosecond when that plate is pulled below ground, as the top plates are released and
+at a track edge with the input held at 0 V. Three recorded attempts each (doc/failures.md)
+show that no size in the bootstrap removes it. Both rows stand on signoff/pending, and a
+change of topology is needed. Offset and gain error are given before any trim and bind
+nothing; they are in the datasheet with every other figure.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row not yet
 met is listed with its reason in signoff/pending, which CI prints. The datasheet,
@@ -58,13 +96,19 @@ It makes two whole-converter runs side by side, from start 0 and from start 0 wi
 planted capacitor errors, and prints each run's calibration words and codes as they land,
 then the model's block runs and the model at the same DC points. It ends by printing its
 table (build/signoff/adc_tt/spec/table.md) and exits with status 0 when every row of the
-bench is met at tt. MAKE_ADC_RUN
+bench is met at tt. From a fresh clone of commit d0587af in a path with capitals and with
+an empty HOME it took 6 minutes 16 seconds on 8 cores, the set-up of build/venv included,
+met the nine rows of the bench and exited with status 0.
 
 Every test and the whole sign-off, as CI runs it:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. CI_RUN
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
+d0587af in a path with capitals and with an empty HOME it took 1727 s (28.8 minutes) on 8
+cores. It ended SIGNOFF OPEN for sar_adc, with 29 of 31 spec items met, the two bootstrap
+stress rows open on signoff/pending and all three planted faults caught, and SIGNOFF PASS
+for cdac, with its planted layout fault caught.
 
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each

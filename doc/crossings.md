@@ -27,13 +27,17 @@ below were copied from those tables and run logs of the run recorded with this r
 
 | Crossing | Resolve time, 1 mV (ns) | Comparator stress (V) | Preamplifier gain | Comparator noise (mV rms), at the crossing and at 105 C | Switch gate drive at 1.5 V (V) | Bootstrap stress (V) | DAC settling (raw codes) | Top-plate leakage (raw codes) | Lowest top plate (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_passives_low | 1.155 | 1.65 | 7.48 | 0.145, 0.200 | 1.337 | 1.93 | 0.0024 | 0.0095 | -0.090 |
+| ss_cold_passives_low | 1.155 | 1.65 | 7.48 | 0.145, 0.200 | 1.336 | 1.93 | 0.0024 | 0.0095 | -0.090 |
 | ss_cold_passives_high | 1.143 | 1.65 | 9.44 | 0.117, 0.166 | 1.392 | 1.98 | 0.0478 | 0.0063 | -0.122 |
 | ff_hot_low_supply_passives_high | 0.689 | 1.65 | 7.06 | 0.191 | 1.376 | 1.72 | 0.0015 | 0.0024 | -0.058 |
-| ff_hot_low_supply_passives_low | 0.667 | 1.62 | 6.50 | 0.213 | 1.317 | 1.66 | 0.0007 | 0.0131 | -0.040 |
+| ff_hot_low_supply_passives_low | 0.667 | 1.62 | 6.50 | 0.213 | 1.316 | 1.66 | 0.0007 | 0.0131 | -0.040 |
 | tt_passives_high | 0.667 | 1.80 | 8.90 | 0.147, 0.173 | 1.551 | 1.87 | 0.0043 | 0.0039 | -0.100 |
 | tt_passives_low | 0.662 | 1.80 | 7.08 | 0.180, 0.205 | 1.490 | 1.81 | 0.0003 | 0.0149 | -0.074 |
 | Limit | at most 8 | at most 1.98 | | at most 0.6 at ss, 105 C; target 0.25 | at least 1.2 | at most 1.98 | at most 0.25 | at most 0.05 | |
+
+The two bootstrap columns come from a rerun of the bootstrap bench alone at the six crossings after
+mn13 was widened to 1.25 um (`signoff sim benches/crossings.toml bootstrap`, build/crossings/bootstrap).
+The other columns and the whole converter below were not rerun after that change.
 
 Every block works at every crossing and meets each row that its bench carries. The
 highest comparator noise, 0.213 mV at ff, 105 C, 1.62 V with low passives, is within the
