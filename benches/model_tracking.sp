@@ -2,13 +2,13 @@ on-resistance of the b10 input switches while tracking, the bootstrap pump settl
 
 .param period=62.5n edge=0.2n
 .param delta=5m
-* the pump runs for lead with the input switches open, then each cycle tracks one input level
-.param lead={8*period}
+* the pump runs for pump_warmup with the input switches open, then each cycle tracks one input level
+.param pump_warmup={8*period}
 .param cycle={6*period}
-.param t1={lead+cycle}
-.param t2={lead+2*cycle}
-.param t3={lead+3*cycle}
-.param t4={lead+4*cycle}
+.param t1={pump_warmup+cycle}
+.param t2={pump_warmup+2*cycle}
+.param t3={pump_warmup+3*cycle}
+.param t4={pump_warmup+4*cycle}
 
 .include $ROOT/spice/sar_core.spice
 
@@ -31,11 +31,11 @@ vbp10_n bp_level bn10_n {delta}
 
 * tracking for 2.5 clocks of every cycle, the pump high on the fourth clock of each cycle and
 * on odd clocks before the first, never while tracking
-vtrack track_source 0 pulse(0 {vdd} {lead} {edge} {edge} {2.5*period-edge} {cycle})
-vpump_lead pump_lead 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0
+vtrack track_source 0 pulse(0 {vdd} {pump_warmup} {edge} {edge} {2.5*period-edge} {cycle})
+vpump_cycled pump_cycled 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0
 + {3*period} 0 {3*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0
 + {5*period} 0 {5*period+edge} {vdd} {6*period} {vdd} {6*period+edge} 0)
-vpump_cycle pump_source pump_lead pulse(0 {vdd} {lead+3*period} {edge} {edge} {period-edge} {cycle})
+vpump_cycle pump_source pump_cycled pulse(0 {vdd} {pump_warmup+3*period} {edge} {edge} {period-edge} {cycle})
 rtrack track_source track 100
 rpump pump_source pump 100
 
@@ -49,14 +49,14 @@ xdriversn vdd 0 vref in gaten 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 
 .control
 save v(in) v(track) v(pump) v(gatep) v(gaten) v(bp10_p) v(bn10_n) i(vbp10_p) i(vbp10_n)
-let lead = 0.5u
+let pump_warmup = 0.5u
 let cycle = 375n
 tran 0.2n 2.375u 0 1n
 
 * the last 50 ns of each tracking phase, where the switch current flows into each bottom plate
 let k = 0
 while k lt 5
-  let from = lead + k * cycle + 100n
+  let from = pump_warmup + k * cycle + 100n
   let to = from + 50n
   let level = -1
   let bottom_p = 0
