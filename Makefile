@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup layout tables adc model margin plots flow area crossings test unit signoff pending clean
+.PHONY: all setup layout tables adc model margin schematic plots flow area crossings test unit signoff pending clean
 
 all: test
 
@@ -42,6 +42,11 @@ MARGIN_OUT := build/margin
 margin: layout
 	-signoff sim $(CONFIG) model --corner tt,ss,ff --samples 20 --at mim_mismatch_pct=2.8 -j 8 --out $(MARGIN_OUT)
 	@echo "table: $(MARGIN_OUT)/spec/table.md"
+
+# the transistor benches with the capacitor array as its schematic, for the datasheet's
+# schematic column; a missed row does not stop it
+schematic: layout
+	-signoff sim $(CONFIG) adc comparator comparator_noise bootstrap dac_settling --corner tt,ss,ff --samples 0 --schematic -j 8 --out build/schematic
 
 # the sequencer through the stock OpenROAD flow, with its slack, area and power
 flow:

@@ -2,7 +2,8 @@
 """Characteristics tables of the datasheet from the run folders of a sign-off.
 
     characteristics.py [--spec build/signoff/sar_adc/spec] [--cdac build/signoff/cdac]
-                       [--margin build/margin/spec] [--write doc/datasheet.md]
+                       [--margin build/margin/spec] [--schematic build/schematic/spec]
+                       [--write doc/datasheet.md]
 
 Every figure is read from the `name = value` lines that a bench run printed. With --write
 the tables replace the block between the datasheet's generated-table markers.
@@ -116,6 +117,38 @@ def transistor_table(runs):
     return "\n".join(lines)
 
 
+def source_table(schematic, extracted):
+    """Worst over tt, ss and ff of each source: the array as a schematic, the array extracted, the model."""
+    rows = [
+        ("Middle codes against the end-point line", "adc", r"(tt|ss|ff)_start_\d", "line_error_lsb", 3, True, "LSB"),
+        ("Window-edge code at 0.85 V common mode against the end-point line", "adc", r"(tt|ss|ff)_start_\d", "window_high_error_lsb", 3, True, "LSB"),
+        ("Comparator resolve time, 1 mV", "comparator", r"tt|ss|ff", "resolve_ns", 2, True, "ns"),
+        ("Comparator input-referred noise", "comparator_noise", r"tt|ss|ff", "noise_mv", 3, True, "mV rms"),
+        ("DAC settling at the latch instant", "dac_settling", r"tt|ss|ff", "residue_codes", 4, True, "raw codes"),
+        ("Top-plate leakage at the ends of the range", "dac_settling", r"tt|ss|ff", "leakage_codes", 4, True, "raw codes"),
+        ("Input switch gate drive at 1.5 V input", "bootstrap", r"tt|ss|ff", "vgs_track_v", 2, False, "V"),
+        ("Largest device voltage, bootstrap", "bootstrap", r"tt|ss|ff", "stress_unrounded_v", 3, True, "V"),
+        ("DNL after calibration, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "dnl_lsb", 3, True, "LSB"),
+        ("INL after calibration, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "inl_lsb", 3, True, "LSB"),
+        ("Missing codes, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "missing_codes", 0, True, "codes"),
+        ("SNDR, -1 dBFS near 480 kHz, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "sndr_db", 2, False, "dB"),
+        ("SFDR, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "sfdr_db", 1, False, "dB"),
+        ("ENOB, 20 seeds at each corner", "model", r"(tt|ss|ff)_sample_\d+", "enob", 2, False, "bits"),
+    ]
+    lines = ["| Parameter, worst of tt, ss and ff | Schematic | Extracted array | Model | Unit |", "|---|---|---|---|---|"]
+    for label, bench, pattern, figure, digits, largest, unit in rows:
+        cells = []
+        for runs in (schematic, extracted):
+            values = runs.values(bench, pattern, figure) if runs and bench != "model" else []
+            cells.append(fmt(worst_of(values, largest), digits) if values else "")
+        model = extracted.values(bench, pattern, figure) if bench == "model" else []
+        cells.append(fmt(worst_of(model, largest), digits) if model else "")
+        if bench == "model":
+            cells[1] = ""
+        lines.append(f"| {label} | {' | '.join(cells)} | {unit} |")
+    return "\n".join(lines)
+
+
 def model_table(runs, title):
     rows = [
         ("DNL after calibration", "dnl_lsb", 3, True, "LSB"),
@@ -196,9 +229,20 @@ def array_table(cdac):
     return "\n".join(lines)
 
 
-def tables(spec, cdac, margin):
+def tables(spec, cdac, margin, schematic=None):
     runs = Runs(spec)
-    parts = [
+    parts = []
+    if schematic and (Path(schematic) / "adc").is_dir():
+        parts += [
+            f"Worst figures of each source. Schematic: every block a schematic with estimated wire loads, the capacitor "
+            f"array among them, from the runs in {relative(schematic)}. Extracted array: the array extracted from its "
+            f"layout and every other block a schematic, from the runs in {relative(spec)}. Model: the model bench of "
+            f"the same sign-off run, whose weights are those of the extracted array.",
+            "",
+            source_table(Runs(schematic), runs),
+            "",
+        ]
+    parts += [
         f"Transistor figures, the capacitor array extracted and every other block a schematic with estimated wire loads, "
         f"from the runs in {relative(spec)}. Where a corner has several runs (start states or seeds) the worst is given, "
         f"with the median in parentheses. Offset and gain error are given as magnitudes. A blank cell is a corner "
@@ -257,12 +301,13 @@ def main():
     parser.add_argument("--spec", default=ROOT / "build/signoff/sar_adc/spec")
     parser.add_argument("--cdac", default=ROOT / "build/signoff/cdac")
     parser.add_argument("--margin", default=ROOT / "build/margin/spec")
+    parser.add_argument("--schematic", default=ROOT / "build/schematic/spec")
     parser.add_argument("--write")
     args = parser.parse_args()
     os.chdir(ROOT)
     if not (Path(args.spec) / "adc").is_dir():
         raise SystemExit(f"no adc runs in {args.spec}")
-    sections = tables(args.spec, args.cdac, args.margin)
+    sections = tables(args.spec, args.cdac, args.margin, args.schematic)
     if not args.write:
         print("\n\n".join(sections.values()))
         return 0

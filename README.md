@@ -28,7 +28,7 @@ with every other block (bootstrap, driver, preamp, latch, bias, vcm, decap) stil
 schematic with estimated wire loads. The real-number model takes its parameters from
 block runs at the same corner and mismatch seed, the extracted array's weights among
 them. The sequencer goes through the stock OpenROAD flow (sky130hd). The figures below
-come from the sign-off run of `.ci/run` on a clean clone of commit d0587af in a path with
+come from the sign-off run of `.ci/run` on a clean clone of commit bd102c0 in a path with
 capitals and an empty HOME (its run folders are build/signoff/sar_adc/spec/BENCH/...). The
 corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C,
 passives low).
@@ -70,7 +70,7 @@ of a nanosecond when that plate is pulled below ground, as the top plates are re
 at a track edge with the input held at 0 V. Three recorded attempts each (doc/failures.md)
 show that no size in the bootstrap removes it. Both rows stand on signoff/pending, and a
 change of topology is needed. Offset and gain error are given before any trim and bind
-nothing; they are in the datasheet with every other figure.
+nothing. The datasheet gives them with every other figure.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row not yet
 met is listed with its reason in signoff/pending, which CI prints. The datasheet,
@@ -105,7 +105,7 @@ Every test and the whole sign-off, as CI runs it:
     make test
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
-d0587af in a path with capitals and with an empty HOME it took 1727 s (28.8 minutes) on 8
+bd102c0 in a path with capitals and with an empty HOME it took 1900 s (31.7 minutes) on 8
 cores. It ended SIGNOFF OPEN for sar_adc, with 29 of 31 spec items met, the two bootstrap
 stress rows open on signoff/pending and all three planted faults caught, and SIGNOFF PASS
 for cdac, with its planted layout fault caught.
@@ -113,8 +113,8 @@ for cdac, with its planted layout fault caught.
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each
 block's short benches at the crossings of the ranges), `make flow` and `make area` (the
-sequencer's flow alone and the area report), and `make plots` (the datasheet's curves
-from the last sign-off).
+sequencer's flow alone and the area report), and `make plots` (the datasheet's tables
+and curves from the last sign-off).
 
 ## Tools
 
