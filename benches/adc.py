@@ -39,7 +39,6 @@ POWER_POINTS = [(0.3, 0.75), (-0.7, 0.75), (0.9, 0.75), (-0.1, 0.75)]
 PLANTED_UNITS = {7: 3, 8: 6, 10: 5}
 CALIBRATED_BITS = (7, 8, 9, 10)
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MAX_STEP_NS = 2
 
 LOGIC_OUTPUTS = (
@@ -53,24 +52,10 @@ ANALOG_CONTROLS = [f"hi{i}" for i in range(13)] + [f"lo{i}" for i in range(13)] 
 
 
 def environment():
-    env = os.environ
-    required = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS")
-    missing = [name for name in required if not env.get(name)]
-    if missing:
-        raise SystemExit(f"adc bench: missing {', '.join(missing)}")
-    return {
-        "dir": Path(env["SIGNOFF_DIR"]),
-        "header": env["SIGNOFF_HEADER"],
-        "netlist": env["SIGNOFF_NETLIST"],
-        "vdd": float(env["SIGNOFF_VDD"]),
-        "vref": float(env["SIGNOFF_VREF"]),
-        "ibias": float(env["SIGNOFF_IBIAS"]),
-        "start": int(float(env.get("SIGNOFF_START") or 0)),
-        "corner": env.get("SIGNOFF_CORNER", "?"),
-        "seed": env.get("SIGNOFF_SEED", ""),
-        "errors": int(float(env.get("SIGNOFF_ERRORS") or 0)),
-        "temp": float(env.get("SIGNOFF_TEMP") or 27),
-    }
+    settings = model_params.environment("adc bench")
+    settings["start"] = int(float(os.environ.get("SIGNOFF_START") or 0))
+    settings["errors"] = int(float(os.environ.get("SIGNOFF_ERRORS") or 0))
+    return settings
 
 
 def compile_logic(folder):
@@ -214,7 +199,7 @@ def deck(settings, vvp, points, stop_ns):
 .include {settings['header']}
 .include {settings['netlist']}
 .include {core_netlist(settings)}
-.include {STDCELLS}
+.include {model_params.STDCELLS}
 
 * supplies
 vdd vdd 0 {vdd}
@@ -401,7 +386,7 @@ def run(flows):
     points = POWER_POINTS if args.power else DC_POINTS
     stop_ns = nominal_ready_ns() + (len(points) * CONVERSION_CLOCKS + 1) * PERIOD_NS
     (folder / "adc.sp").write_text(deck(settings, vvp, points, stop_ns))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text(model_params.SPICEINIT)
     # the power bench makes its own flow run for the logic power, beside the transistors
     flow = start_flow(folder) if args.power else None
     if flow:

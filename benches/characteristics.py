@@ -74,6 +74,17 @@ def span(values, digits, largest=True):
     return f"{fmt(worst, digits)} ({fmt(statistics.median(values), digits)})"
 
 
+def corner_cells(runs, bench, pattern_of, figure, digits, largest):
+    """One cell a corner, the worst (median) of its runs; offset and gain error as magnitudes."""
+    cells = []
+    for corner in CORNERS:
+        values = runs.values(bench, pattern_of(corner), figure)
+        if figure in ("offset_lsb", "gain_error_pct"):
+            values = [abs(value) for value in values]
+        cells.append(span(values, digits, largest))
+    return cells
+
+
 def transistor_table(runs):
     rows = [
         ("Calibration time from reset release", "adc", r"{c}_start_\d", "cal_clocks", 0, True, "clocks"),
@@ -99,12 +110,7 @@ def transistor_table(runs):
     ]
     lines = ["| Parameter | tt | ss | ff | Unit |", "|---|---|---|---|---|"]
     for label, bench, pattern, figure, digits, largest, unit in rows:
-        cells = []
-        for corner in CORNERS:
-            values = runs.values(bench, pattern.format(c=corner), figure)
-            if figure in ("offset_lsb", "gain_error_pct"):
-                values = [abs(value) for value in values]
-            cells.append(span(values, digits, largest))
+        cells = corner_cells(runs, bench, lambda corner: pattern.format(c=corner), figure, digits, largest)
         if all(cell == "not run" for cell in cells):
             continue
         # a bench that runs at one corner only leaves the others blank
@@ -164,12 +170,7 @@ def model_table(runs, title):
     counts = [len(runs.folders("model", rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+")) for corner in CORNERS]
     lines = [f"| {title} | tt | ss | ff | Unit |", "|---|---|---|---|---|"]
     for label, figure, digits, largest, unit in rows:
-        cells = []
-        for corner in CORNERS:
-            values = runs.values("model", rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+", figure)
-            if figure in ("offset_lsb", "gain_error_pct"):
-                values = [abs(value) for value in values]
-            cells.append(span(values, digits, largest))
+        cells = corner_cells(runs, "model", lambda corner: rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+", figure, digits, largest)
         lines.append(f"| {label} | {' | '.join(cells)} | {unit} |")
     lines.append(f"| Mismatch seeds | {' | '.join(str(count) for count in counts)} | |")
     return "\n".join(lines)

@@ -37,24 +37,10 @@ SOURCES = ["rtl/sar_logic.sv", "model/sar_model.sv", "benches/model_tb.sv"]
 
 
 def environment():
-    env = os.environ
-    required = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS", "SIGNOFF_TEMP")
-    missing = [name for name in required if not env.get(name)]
-    if missing:
-        raise SystemExit(f"model bench: missing {', '.join(missing)}")
-    mismatch = env.get("SIGNOFF_MIM_MISMATCH_PCT")
-    return {
-        "dir": Path(env["SIGNOFF_DIR"]),
-        "header": env["SIGNOFF_HEADER"],
-        "netlist": env["SIGNOFF_NETLIST"],
-        "vdd": float(env["SIGNOFF_VDD"]),
-        "vref": float(env["SIGNOFF_VREF"]),
-        "ibias": float(env["SIGNOFF_IBIAS"]),
-        "temp": float(env["SIGNOFF_TEMP"]),
-        "corner": env.get("SIGNOFF_CORNER", "?"),
-        "seed": env.get("SIGNOFF_SEED", ""),
-        "mim_mismatch_pct": float(mismatch) if mismatch else None,
-    }
+    settings = model_params.environment("model bench")
+    mismatch = os.environ.get("SIGNOFF_MIM_MISMATCH_PCT")
+    settings["mim_mismatch_pct"] = float(mismatch) if mismatch else None
+    return settings
 
 
 def noise_seed(settings):

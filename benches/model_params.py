@@ -59,12 +59,14 @@ class Run:
         return value
 
 
-def environment():
+def environment(bench="model parameters"):
+    """The run's folder, header, netlist and corner from signoff's environment, shared by the
+    command benches (adc, power and model) that simulate blocks at the corner."""
     env = os.environ
     required = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS", "SIGNOFF_TEMP")
     missing = [name for name in required if not env.get(name)]
     if missing:
-        raise SystemExit(f"model parameters: missing {', '.join(missing)}")
+        raise SystemExit(f"{bench}: missing {', '.join(missing)}")
     return {
         "dir": Path(env["SIGNOFF_DIR"]),
         "header": env["SIGNOFF_HEADER"],

@@ -37,6 +37,12 @@ def short(folder):
         return str(folder)
 
 
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def conversion(folder, output):
     """The first conversion after READY, from the waveforms that the adc bench writes."""
     folder = Path(folder)
@@ -62,8 +68,7 @@ def conversion(folder, output):
     decision.set_xlabel("ns from READY")
     decision.legend(loc="upper right")
     figure.suptitle(f"one conversion, transistors with the extracted array\n{short(folder)}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 def linearity(folder, output):
@@ -83,8 +88,7 @@ def linearity(folder, output):
         f" INL {static.worst_inl:+.3f} LSB\n{short(folder)}",
         fontsize=9,
     )
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 def tone(folder, output):
@@ -105,8 +109,7 @@ def tone(folder, output):
         f" SNDR {result.sndr_db:.1f} dB, SFDR {result.sfdr_db:.1f} dB\n{short(folder)}",
         fontsize=9,
     )
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    save(figure, output)
 
 
 def worst(spec_folder):
