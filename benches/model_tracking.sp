@@ -19,7 +19,10 @@ rref vref_source vref_l 1
 lref vref_l vref 1n
 xdecap vref 0 decap
 
-* input levels 0 to vref in quarters, changed two clocks before each tracking phase
+* input levels 0 to vref in quarters, changed two clocks before each tracking phase.
+* The input is an ideal source rather than the 500 ohm of the other benches, because the
+* probe below draws about 100 uA through the switches and would pull a 500 ohm source 0.1 V
+* off its level; at DC the switch's resistance does not depend on the source impedance
 vin_source in 0 pwl(0 0 {t1-2*period} 0 {t1-2*period+5n} {0.25*vref} {t2-2*period} {0.25*vref}
 + {t2-2*period+5n} {0.5*vref} {t3-2*period} {0.5*vref} {t3-2*period+5n} {0.75*vref}
 + {t4-2*period} {0.75*vref} {t4-2*period+5n} {vref})

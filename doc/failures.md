@@ -247,3 +247,43 @@ of the same extracted cdac with the planted units added (0.989 raw code at tt).
 before signoff emptied the output folder, and then read the new logs from the old offsets.
 The target removes the folder first, and the follower starts again on a log that shrank.
 
+
+**The power bench found no current for the latch.** The group measures of the power bench
+were written without a closing newline, so their last echo ran into the following wrdata
+line and ngspice printed neither. The block ends with a newline now.
+
+**The comparison of the model with a mismatch sample differed by 2 LSB.** At seed 2 the
+model's codes were 1 to 2 LSB above the transistors' with the same words. The block runs
+that give the model its parameters draw their own mismatch in other netlists than the
+whole converter, so their devices never share that run's draws. The adc bench now compares
+the model only without mismatch samples, where row model_agreement holds it.
+
+**The tracking probe moved a 500 ohm source 0.1 V.** The on-resistance of the input
+switch is measured with the b10 bottom plate held 5 mV below the input, which draws about
+100 uA. Through the 500 ohm source of the other benches that put the lowest level at
+-0.1 V. The tracking deck keeps an ideal input source, with the reason in the deck.
+
+## Real-number model and flow
+
+**The model broke the sequencer testbench's exact words.** With units of 2.65 fF the
+charge of each side was summed in rounded floating point, so an exact balance between the
+arrays, which several cases set up, fell either way and words came out one code low. The
+nominal unit is now a power of two (2^-48 F), and the top plates are computed against VCM
+from the moved charge alone, so a balance that is exact in units stays exact.
+
+**A planted input switch fault gave bottom plates hundreds of volts off.** The tracking
+lag was taken as the time constant times the input's slope, which holds only for a time
+constant much shorter than the tracking phase. With the switch gate on VDD the time
+constant at 1.5 V is 137 us. Each bottom plate now approaches the input through a
+first-order step between events, so a slow switch leaves the plate near its last value.
+
+**The planted circuit fault was not caught in CI.** Under that fault the ramp never
+reached code 1023, the code-density measurement failed, and the model bench exited
+without printing SNDR, so its row had no value rather than a failing one. Each record's
+figures are printed on their own now, and the fault's row reads 5.1 dB.
+
+**Ports and clock buffers of the routed sequencer.** The flow's own choice of port buffer
+was a delay cell that took 0.6 ns of the output budget, and its clock tree used large
+buffers. Port buffers are forced to buf_2 and clock buffers limited to clkbuf_2, 4 and 8,
+which cut the sequencer's power from 234 to 202 uW and raised setup slack from 1.01 to
+1.23 ns.
