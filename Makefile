@@ -1,8 +1,12 @@
 PYTHON ?= python3
 VENV := build/venv
+
+# python with the klayout module, for the layout plots
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+export PYTHON_EXE
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup layout tables adc model margin schematic plots flow area crossings test unit signoff pending clean
+.PHONY: all setup check check-all layout tables adc model margin schematic plots flow area crossings test unit signoff pending clean
 
 all: test
 
@@ -21,16 +25,19 @@ tables:
 
 ADC_OUT := build/signoff/adc_tt
 
+# the tools that make adc and make test call, checked before anything runs
+ADC_TOOLS := signoff ngspice iverilog vvp verilator magic netgen
+TEST_TOOLS := $(ADC_TOOLS) yosys openroad klayout
+
+check:
+	@scripts/check_setup.sh $(ADC_TOOLS)
+
+check-all:
+	@scripts/check_setup.sh $(TEST_TOOLS)
+
 # signoff sim prints nothing until its runs end, so the runs' logs are followed meanwhile
-adc: layout
-	@echo "adc bench at tt: start 0, and start 0 with planted capacitor errors, two ngspice runs side by side"
-	@rm -rf $(ADC_OUT) && mkdir -p build
-	@signoff sim $(CONFIG) adc --corner tt --samples 0 --at start=0 --out $(ADC_OUT) > build/adc_tt.txt 2>&1 & \
-	pid=$$!; $(PYTHON) benches/follow_adc.py $(ADC_OUT) --pid $$pid; \
-	wait $$pid; status=$$?; cat build/adc_tt.txt; \
-	echo "table: $(ADC_OUT)/spec/table.md"; \
-	if [ $$status -ne 0 ]; then echo "signoff sim exited $$status: a row above is missed or has no figure"; fi; \
-	exit $$status
+adc: check layout
+	@scripts/run_adc.sh $(CONFIG) $(ADC_OUT) $(PYTHON)
 
 # one run of the real-number model at tt, without mismatch samples
 model: layout
@@ -58,9 +65,9 @@ area: layout
 
 # the datasheet's tables and curves from the last sign-off run (make signoff)
 plots: setup
-	$(VENV)/bin/python benches/characteristics.py --write doc/datasheet.md
-	$(VENV)/bin/python benches/plots.py worst build/signoff/sar_adc/spec
-	$(VENV)/bin/python benches/plots.py conversion build/signoff/sar_adc/spec/adc/tt_start_0
+	$(VENV)/bin/python doc/characteristics.py --write doc/datasheet.md
+	$(VENV)/bin/python doc/plots.py worst build/signoff/sar_adc/spec
+	$(VENV)/bin/python doc/plots.py conversion build/signoff/sar_adc/spec/adc/tt_start_0
 	$(PYTHON_EXE) layout/plot.py
 
 CROSSINGS := ss_cold_passives_low,ss_cold_passives_high,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_passives_high,tt_passives_low
@@ -78,16 +85,20 @@ unit: setup
 
 -include tests/logic/logic.mk
 
-# the drawn array first, because every bench of the converter simulates its extraction
+# every configuration in signoff/ but the limits files it includes; the drawn blocks first,
+# because every bench of the converter simulates their extraction
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: layout
-	signoff run $(CONFIG)
-	signoff run signoff/cdac.toml
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit logic-bench logic-synth signoff pending
+test: check-all unit logic-bench logic-synth signoff pending
 
 clean:
 	rm -rf build

@@ -20,6 +20,7 @@ from pathlib import Path
 import numpy as np
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+THICK = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5", re.IGNORECASE)
 
 
 def fail(message):
@@ -85,7 +86,7 @@ def devices(cells, prefix, cell, nets):
         model = terminals[-1]
         if MOS.fullmatch(model):
             drain, gate, source = (net(n) for n in terminals[:3])
-            found.append((f"{prefix}.{words[0].lower()}", drain, gate, source))
+            found.append((f"{prefix}.{words[0].lower()}", drain, gate, source, bool(THICK.fullmatch(model))))
         elif model.lower() in cells:
             found += devices(cells, f"{prefix}.{words[0].lower()}", model.lower(), [net(n) for n in terminals[:-1]])
     return found
@@ -112,26 +113,13 @@ def sustained(time, values, window, step, start=None, stop=None):
     return np.lib.stride_tricks.sliding_window_view(resampled, width).min(axis=1).max()
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("instances", nargs="+", help="instance names in the deck, such as xlatch or xs0.xbootp")
-    parser.add_argument("--data", default="stress.txt")
-    parser.add_argument("--window", type=float, default=0.2e-9)
-    parser.add_argument("--step", type=float, default=10e-12)
-    parser.add_argument("--start", type=float, default=0.0,
-                        help="time from which the figure is taken; before it, startup_stress_v")
-    args = parser.parse_args()
-
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = logical_lines(folder / "run.sp")
-    cells = subcircuits(logical_lines(folder / "cells.spice") + deck)
-
-    transistors = []
-    for name in args.instances:
+def transistors_of(deck, cells, names):
+    found = []
+    for name in names:
         path = name.lower().split(".")
         nets, cell = instance(deck, path[0])
         if len(path) == 1:
-            transistors += devices(cells, path[0], cell, nets)
+            found += devices(cells, path[0], cell, nets)
             continue
         # an instance inside a bench subcircuit, such as xs0.xbootp
         outer = cells.get(cell)
@@ -143,21 +131,16 @@ def main():
             fail(f"no instance {path[1]} in {cell}")
         terminals = [w.lower() for w in inner[0][1:] if "=" not in w]
         inner_nets = [n if n == "0" else mapping.get(n, f"{path[0]}.{n}") for n in terminals[:-1]]
-        transistors += devices(cells, name.lower(), terminals[-1], inner_nets)
-    if not transistors:
-        fail("no transistors found")
+        found += devices(cells, name.lower(), terminals[-1], inner_nets)
+    if not found:
+        fail("no transistors found in " + " ".join(names))
+    return found
 
-    time, waves = read_waves(folder / args.data)
-    waves["0"] = np.zeros_like(time)
-    missing = sorted({n for _, d, g, s in transistors for n in (d, g, s) if n not in waves})
-    if missing:
-        fail("the deck did not save " + " ".join(missing))
 
-    if not time[0] <= args.start < time[-1]:
-        fail(f"--start {args.start} lies outside the run")
+def judge(transistors, time, waves, args):
     later = time >= args.start
     worst, peak, startup = (0.0, ""), 0.0, 0.0
-    for name, drain, gate, source in transistors:
+    for name, drain, gate, source, _ in transistors:
         for first, second, label in ((gate, source, "gs"), (gate, drain, "gd"), (drain, source, "ds")):
             difference = np.abs(waves[first] - waves[second])
             peak = max(peak, difference[later].max())
@@ -167,16 +150,61 @@ def main():
             if args.start > 0:
                 startup = max(startup, sustained(time, difference, args.window, args.step,
                                                  stop=min(time[-1], args.start + args.window)))
+    return worst, peak, startup
 
-    # in 10 mV steps, because a device across the rails reads its supply plus a millivolt or
-    # two wherever a neighbouring edge couples onto one of its nodes
-    print(f"stress_v = {worst[0]:.2f}")
-    print(f"stress_unrounded_v = {worst[0]:.4f}")
-    print(f"stress_peak_v = {peak:.4f}")
-    print(f"stress_devices = {len(transistors)}")
+
+def report(prefix, transistors, time, waves, args):
+    worst, peak, startup = judge(transistors, time, waves, args)
+    # the rounded figure is for tables; rows read the unrounded one
+    print(f"{prefix}stress_v = {worst[0]:.2f}")
+    print(f"{prefix}stress_unrounded_v = {float(worst[0])!r}")
+    print(f"{prefix}stress_peak_v = {peak:.4f}")
+    print(f"{prefix}stress_devices = {len(transistors)}")
     if args.start > 0:
-        print(f"startup_stress_v = {startup:.4f}")
-    print(f"note: largest sustained voltage on {worst[1]}")
+        print(f"{prefix}startup_stress_v = {float(startup)!r}")
+    print(f"note: largest sustained voltage of {prefix or 'the '}group on {worst[1]}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("instances", nargs="+", help="instance names in the deck, such as xlatch or xs0.xbootp")
+    parser.add_argument("--group", action="append", default=[],
+                        help="NAME=INSTANCE,INSTANCE,...: more devices, printed as NAME_stress_unrounded_v and so on")
+    parser.add_argument("--data", default="stress.txt")
+    parser.add_argument("--window", type=float, default=0.2e-9)
+    parser.add_argument("--step", type=float, default=10e-12)
+    parser.add_argument("--start", type=float, default=0.0,
+                        help="time from which the figure is taken; before it, startup_stress_v")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    deck = logical_lines(folder / "run.sp")
+    cells = subcircuits(logical_lines(folder / "cells.spice") + deck)
+
+    groups = [("", args.instances)]
+    for entry in args.group:
+        name, _, members = entry.partition("=")
+        if not name or not members:
+            fail(f"--group {entry} is not NAME=INSTANCE,...")
+        groups.append((name + "_", members.split(",")))
+    found = [(prefix, transistors_of(deck, cells, names)) for prefix, names in groups]
+
+    time, waves = read_waves(folder / args.data)
+    waves["0"] = np.zeros_like(time)
+    missing = sorted({n for _, group in found for _, d, g, s, _ in group for n in (d, g, s) if n not in waves})
+    if missing:
+        fail("the deck did not save " + " ".join(missing))
+    if not time[0] <= args.start < time[-1]:
+        fail(f"--start {args.start} lies outside the run")
+
+    # thick-oxide devices are judged apart, against the rating in their name
+    for prefix, group in found:
+        thin = [t for t in group if not t[4]]
+        thick = [t for t in group if t[4]]
+        if thin:
+            report(prefix, thin, time, waves, args)
+        if thick:
+            report(prefix + "thick_", thick, time, waves, args)
     return 0
 
 

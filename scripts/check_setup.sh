@@ -1,0 +1,20 @@
+#!/usr/bin/env bash
+# stops with one line naming the first tool or kit that is missing
+set -u
+
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "setup: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2
+  exit 2
+fi
+models="$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+if [ ! -f "$models" ]; then
+  echo "setup: PDK_ROOT=$PDK_ROOT holds no sky130A kit ($models is missing)" >&2
+  exit 2
+fi
+
+for tool in "$@"; do
+  if ! command -v "$tool" >/dev/null 2>&1; then
+    echo "setup: missing tool: $tool is not on PATH" >&2
+    exit 2
+  fi
+done
