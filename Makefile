@@ -19,6 +19,8 @@ $(VENV)/.done: requirements.txt
 
 layout: setup
 	$(VENV)/bin/python layout/cdac.py
+	$(VENV)/bin/python layout/preamp.py
+	$(VENV)/bin/python layout/latch.py
 
 tables:
 	$(PYTHON) tables/sweep.py
@@ -69,6 +71,7 @@ plots: setup
 	$(VENV)/bin/python doc/plots.py worst build/signoff/sar_adc/spec
 	$(VENV)/bin/python doc/plots.py conversion build/signoff/sar_adc/spec/adc/tt_start_0
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot_comparator.py
 
 CROSSINGS := ss_cold_passives_low,ss_cold_passives_high,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_passives_high,tt_passives_low
 CROSSING_ADC ?= ff_hot_low_supply_passives_high

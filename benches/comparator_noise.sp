@@ -13,8 +13,10 @@ comparator input-referred noise, a .noise estimate at the balance point
 * klu breaks .noise
 .options sparse
 
-* supplies, the latch held in reset for the noise run and released once for the transient
+* supplies, the preamplifier on its own source for its current, the latch held in reset
+* for the noise run and released once for the transient
 vdd vdd 0 {vdd}
+vddpre vddpre 0 {vdd}
 ib vdd ibias {ibias}
 vref_source vref_source 0 {vref}
 rref vref_source vref_l 1
@@ -44,14 +46,23 @@ rholdn cm topn 1g noisy=0
 
 * comparator
 xbias vdd 0 ibias pb pc bias
-xpre vdd 0 topp topn outp outn pb preamp
+xpre vddpre 0 topp topn outp outn pb preamp
 xlatch vdd 0 clk outp outn comp latch
 xflop clk comp 0 0 vdd vdd comp_q sky130_fd_sc_hd__dfxtp_1
+
+* replica of the latch's inp device for its gm: the extracted latch numbers its devices, so a
+* kit device of the same size is held at the drawn device's terminal voltages and probed instead
+ereplicagate replicagate 0 outp 0 1
+ereplicasource replicasource 0 xlatch.tail 0 1
+ereplicadrain replicadrain 0 xlatch.dp 0 1
+xreplica replicadrain replicagate replicasource vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 op
 let outcm = 0.5*(v(outp) + v(outn))
 echo "preamp output common mode $&outcm V"
+let preamp_ua = -1e6*i(vddpre)
+echo "preamp_ua = $&preamp_ua"
 set outcm = "$&outcm"
 
 ac dec 10 100k 10g
@@ -72,7 +83,7 @@ set preamp_mv = "$&preamp_mv"
 setplot const
 
 * integration phase of the latch at balance
-save v(clk) v(xlatch.clki) v(xlatch.lp) v(xlatch.ln) @m.xlatch.xinp.msky130_fd_pr__pfet_01v8_lvt[gm]
+save v(clk) v(xlatch.clki) v(xlatch.lp) v(xlatch.ln) @m.xreplica.msky130_fd_pr__pfet_01v8_lvt[gm]
 tran 10p 80n 0 20p
 let tail_on = -1
 let regenerate = -1
@@ -81,7 +92,7 @@ let half = 0.5*v(clk)[0]
 meas tran tail_on when v(xlatch.clki)=$&half fall=1
 let lcm = 0.5*(v(xlatch.lp) + v(xlatch.ln))
 meas tran regenerate when lcm=0.45 rise=1 from=$&tail_on
-meas tran gm_latch avg @m.xlatch.xinp.msky130_fd_pr__pfet_01v8_lvt[gm] from=$&tail_on to=$&regenerate
+meas tran gm_latch avg @m.xreplica.msky130_fd_pr__pfet_01v8_lvt[gm] from=$&tail_on to=$&regenerate
 
 if $outcm > 0.3 and $outcm < 1.0 and tail_on > 0 and regenerate > tail_on and gm_latch > 0
   let t_int = regenerate - tail_on

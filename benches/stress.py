@@ -169,7 +169,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("instances", nargs="+", help="instance names in the deck, such as xlatch or xs0.xbootp")
     parser.add_argument("--group", action="append", default=[],
-                        help="NAME=INSTANCE,INSTANCE,...: more devices, printed as NAME_stress_unrounded_v and so on")
+                        help="NAME=INSTANCE,...[@PATTERN]: more devices, printed as NAME_stress_unrounded_v and "
+                             "so on; PATTERN keeps only the devices whose path it matches (a regular expression)")
     parser.add_argument("--data", default="stress.txt")
     parser.add_argument("--window", type=float, default=0.2e-9)
     parser.add_argument("--step", type=float, default=10e-12)
@@ -181,13 +182,21 @@ def main():
     deck = logical_lines(folder / "run.sp")
     cells = subcircuits(logical_lines(folder / "cells.spice") + deck)
 
-    groups = [("", args.instances)]
+    groups = [("", args.instances, "")]
     for entry in args.group:
         name, _, members = entry.partition("=")
+        members, _, pattern = members.partition("@")
         if not name or not members:
-            fail(f"--group {entry} is not NAME=INSTANCE,...")
-        groups.append((name + "_", members.split(",")))
-    found = [(prefix, transistors_of(deck, cells, names)) for prefix, names in groups]
+            fail(f"--group {entry} is not NAME=INSTANCE,...[@PATTERN]")
+        groups.append((name + "_", members.split(","), pattern))
+    found = []
+    for prefix, names, pattern in groups:
+        transistors = transistors_of(deck, cells, names)
+        if pattern:
+            transistors = [t for t in transistors if re.search(pattern, t[0])]
+            if not transistors:
+                fail(f"no device of {','.join(names)} matches {pattern}")
+        found.append((prefix, transistors))
 
     time, waves = read_waves(folder / args.data)
     waves["0"] = np.zeros_like(time)
