@@ -12,6 +12,10 @@ bootstrap power-up from a discharged die, through reset, calibration and the fir
 xbootp vdd 0 track pump ip gatep bootstrap
 xbootn vdd 0 track pump in gaten bootstrap
 
+* input pin capacitors as in sar_core
+xcinp ip 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn in 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * drivers, n side with hi and lo swapped as in sar_core
 xdriversp vdd 0 vref ip gatep hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 lo lo lo lo lo lo lo lo lo lo lo pair_lo hold dummy_lo bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd driver_bank
 xdriversn vdd 0 vref in gaten lo lo lo lo lo lo lo lo lo lo lo pair_lo hold hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 dummy_lo bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd driver_bank
@@ -87,7 +91,7 @@ foreach side p n
   set boot = xs0.xboot{$side}
   save v(xs0.gate{$side}) v({$boot}.track_b) v({$boot}.track_d) v({$boot}.track_s) v({$boot}.track_e)
   save v({$boot}.pump_n) v({$boot}.pump_p) v({$boot}.pump_a) v({$boot}.pump_b)
-  save v({$boot}.top) v({$boot}.bottom) v({$boot}.lift) v({$boot}.tail) v({$boot}.mid)
+  save v({$boot}.top) v({$boot}.bottom) v({$boot}.lift) v({$boot}.tail)
 end
 run
 
@@ -136,9 +140,9 @@ set wr_vecnames
 wrdata stress.txt v(xs0.gatep) v(xs0.xbootp.track_b) v(xs0.xbootp.track_d) v(xs0.xbootp.track_s)
 + v(xs0.xbootp.track_e) v(xs0.xbootp.pump_n) v(xs0.xbootp.pump_p) v(xs0.xbootp.pump_a)
 + v(xs0.xbootp.pump_b) v(xs0.xbootp.top) v(xs0.xbootp.bottom) v(xs0.xbootp.lift) v(xs0.xbootp.tail)
-+ v(xs0.xbootp.mid) v(xs0.gaten) v(xs0.xbootn.track_b) v(xs0.xbootn.track_d) v(xs0.xbootn.track_s)
++ v(xs0.gaten) v(xs0.xbootn.track_b) v(xs0.xbootn.track_d) v(xs0.xbootn.track_s)
 + v(xs0.xbootn.track_e) v(xs0.xbootn.pump_n) v(xs0.xbootn.pump_p) v(xs0.xbootn.pump_a)
 + v(xs0.xbootn.pump_b) v(xs0.xbootn.top) v(xs0.xbootn.bottom) v(xs0.xbootn.lift) v(xs0.xbootn.tail)
-+ v(xs0.xbootn.mid) v(ip) v(in) v(track) v(pump) v(vdd)
++ v(ip) v(in) v(track) v(pump) v(vdd)
 .endc
 .end

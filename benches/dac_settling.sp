@@ -31,6 +31,9 @@ vip_source ip_source 0 0.75
 vin_source in_source 0 0.75
 rip ip_source ip 500
 rin in_source in 500
+* input pin capacitors as in sar_core
+xcinp ip 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn in 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * top plates held at vcm from the start until the rising edge of clock 2
 * off below ground turns the top-plate switches off hard, for the reference runs without leakage

@@ -1,32 +1,36 @@
 * improved bootstrap switch driver after "A 72-dB-SNDR rail-to-rail successive approximation
 * ADC using mismatch calibration techniques", section 3.3 (device names follow its figure 4;
-* mn1 is the input switch of each driver, and mn12 and mn13 are added here)
+* mn1 is the input switch of each driver, and mn12 is added here)
 
 .subckt bootstrap VDD VSS TRACK PUMP IN GATE
 
-* control buffers
-* track_b switches first and track_e last. At the hold edge mp1's gate is lifted before GATE
-* and bottom are pulled down, and at the track edge bottom is held until c3 has shared its
-* charge with GATE, because a floating bottom is dragged 0.7 V below ground.
-* 1.68 um pull-ups keep the overshoot of track_b and track_d at their rails under 5 mV
-xtrack_np track_b TRACK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrack_nn track_b TRACK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtrack_pp track_d track_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xtrack_pn track_d track_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Every device that holds the full supply between two terminals in some phase is thick oxide
+* (g5v0d10v5, l 0.5 um). At VDD = 1.98 V a 1.8 V device has no margin there, and IN, bottom,
+* lift, GATE, tail and the loaded control lines all move past the rails for more than 0.2 ns.
+* mn2, mn8, mn9 and mn10 never hold more than about 0.93 VDD and stay 1.8 V devices.
+* Thick drive at ss, |vgs| 1.62 V and |vds| 0.81 V (dc sweep of the kit models): nfet 62 uA/um,
+* pfet 15 uA/um, against 320 and 81 uA/um for nfet_01v8 and pfet_01v8.
 
-* delay of track_e, about 0.5 ns (9 kohm into 53 fF)
-* an rc rather than a weak inverter, because a weakly driven node is kicked far past the rails
-* by the drains of mn5 and mn6. The inverter drives the 28 um of mn5 and mn6
-xtrack_r track_d track_s VSS sky130_fd_pr__res_high_po w=0.35 l=8
+* control buffers
+xtrack_np track_b TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrack_nn track_b TRACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrack_pp track_d track_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrack_pn track_d track_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* delay of track_e
+* mn5 holds the bottom of c3 at ground until the boost has settled, so the charge that c3
+* hands to GATE comes from VSS rather than from IN. track_e falls about 2 ns after TRACK at ff
+* and 4 ns at ss, against a boost that settles in 0.75 and 1.7 ns
+xtrack_r track_d track_s VSS sky130_fd_pr__res_high_po w=0.35 l=24
 xtrack_c track_s VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xtrack_ep track_e track_s VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrack_en track_e track_s VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrack_ep track_e track_s VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrack_en track_e track_s VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pump clock buffers, each drives one 0.2 pF pump capacitor
-xpump_np pump_n PUMP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpump_nn pump_n PUMP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpump_pp pump_p pump_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpump_pn pump_p pump_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpump_np pump_n PUMP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump_nn pump_n PUMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpump_pp pump_p pump_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpump_pn pump_p pump_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * charge pump
 * pump_b follows PUMP, so it rests at VDD while PUMP is low and mn10 stays off during tracking.
@@ -51,31 +55,25 @@ xmn10 top pump_b VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * hold: bottom and GATE to VSS, mp1 off
-* mn5 is wide to hold bottom within 25 mV of ground while c3 charges GATE at the track edge
-xmn5 bottom track_e VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmp2 lift track_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* mn5 also carries the boost current at the track edge
+xmn5 bottom track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2 lift TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mn12 and mn6 in series conduct only while both track_b and track_e are high, so GATE is
-* released first at the track edge and pulled down last at the hold edge. mn7 is ten times
-* as wide as mn12, so it stays a follower whose source holds near VDD - vth while GATE is
-* above VDD. mn12 is narrow because its channel charge lands on GATE when it turns off
-xmn7 GATE VDD tail VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn12 tail track_b mid VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmn6 mid track_e VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummy, turned on by track_d as mn12 turns off, takes back the charge that mn12 leaves on
-* tail and GATE (about 20 mV below ground without it). 1.25 um is a compromise between two
-* corners of benches/bootstrap.sp. With 1 um GATE sat 5 mV below ground for 0.2 ns at a track
-* edge at ff (mn7 gate to drain 1.9855 V), and with 1.5 um the charge that mn13 leaves on tail
-* at the hold edge put 1.9852 V across mn7 at ss
-xmn13 tail track_d tail VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* released first at the track edge and pulled down last at the hold edge. mn12 holds GATE's
+* 3.1 V itself, so no follower protects it. The pair discharges GATE in about 3 ns at ss
+xmn12 GATE track_b tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmn6 tail track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * track: c3 between IN and GATE
-* mn4 is long to slow the fall of lift, which spreads the charge that c3 hands to GATE.
+* mp2 and mn4 take TRACK itself, two inverter delays ahead of track_d, so the switch closes
+* within about 0.5 ns at ff. The drivers float the bottom plates at the track edge, and they
+* drift below ground until the switch closes.
 * mn3 holds lift to bottom rather than to IN, because the input switches' charge pulls IN
 * below ground at the hold edge while lift sits at VDD
-xmn4 lift track_d bottom VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmn3 lift GATE bottom VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* mp1 4 um at |vgs| 1.62 V sources 0.33 mA (pfet_01v8 ss table) and lifts GATE in about 3 ns
-xmp1 GATE lift top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4 lift TRACK bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3 lift GATE bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* mp1 20 um at |vgs| 1.3 V is about 1.3 kohm at ss, a boost time constant of about 0.4 ns
+xmp1 GATE lift top top sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn2 bottom GATE IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * estimated wire load: GATE line along the twelve drivers of one side

@@ -38,6 +38,12 @@ xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42
 
 .subckt sar_core VDD VSS VREF IBIAS VIP VIN CLK SAMPLE_IN SAMPLE_TOP PUMP HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 COMP
 
+* input pins
+* about 1.8 pF each, so the charge that the switches and the top-plate release kick back
+* lands on the pin rather than on the source
+xcinp VIP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcinn VIN VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * input switch gates
 xbootp VDD VSS SAMPLE_IN PUMP VIP gatep bootstrap
 xbootn VDD VSS SAMPLE_IN PUMP VIN gaten bootstrap
