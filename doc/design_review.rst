@@ -237,3 +237,119 @@ devices and small circuits built from the change's description.
      - minor
      - The figure is given in 10 mV steps and its unrounded value is printed.
      - Rows bootstrap_stress and comparator_stress at ff.
+   * - Thick-oxide bootstrap. At the hold edge with IN at 1.5 V, track_e releases mn5 and
+       mn6 together while mp1 still conducts, so the bottom of C3 can fall faster than
+       GATE; a rebuild from the change's description (mn2 2 um, a 150 um switch bank,
+       C3 1 pF) put 2.06 V across mn2 at ff, -40 C.
+     - minor
+     - None needed in the circuit. The bootstrap bench at ff, -40 C, 1.98 V reads 1.825 V
+       on the 1.8 V devices (mn2 among them) and 1.836 V over the power-up, because the
+       real switch bank is 34 um and C3 1.5 pF.
+     - Row bootstrap_stress_fast_cold (ff, -40 C, IN at 0 and 1.5 V over hold edges);
+       bootstrap_powerup_stress run at ff, -40 C once (build/lead/pu_ff_cold).
+   * - The thick devices' thresholds do not follow the thin corners (thick PMOS 1.02 V at
+       ff, -40 C against 0.76 V at 105 C), and the power-up had been run at ff on an early
+       version only.
+     - noted
+     - The fast corner is run cold as well, and the power-up bench on the final circuit.
+     - Row bootstrap_stress_fast_cold; bootstrap_powerup_stress and
+       bootstrap_powerup_thick_stress at tt, ss and ff; the bootstrap crossings
+       (doc/crossings.md).
+   * - At the hold edge with IN at 0 the input switches' turn-off charge leaves the
+       floating bottom plates about 35 mV below ground for half a clock, so a floating
+       pull-up with its gate at VDD holds 2.015 V at ff whatever the bench's order.
+     - noted
+     - None in the bootstrap. The drivers must take the bottom plates as the input
+       switches open, or the pull-ups must be thick oxide.
+     - Row driver_stress at every corner, on signoff/pending.
+   * - Holding the bottom of C3 until the boost settles draws its charge through the input:
+       5.2 pC more a conversion at IN = 1.5 V and ss, -40 C, still 1.9 mV low 50 ns after
+       the track edge, and a source with a filter capacitor would keep a nonlinear error.
+     - noted
+     - The datasheet states the input network (500 ohm, no external capacitor) and the
+       input current at the track edge.
+     - The adc bench drives each side through 500 ohm into the 1.8 pF pin capacitor.
+   * - The stress rule counts drain, gate and source only, while mn2's gate reaches
+       IN + 0.8 VDD and mn10's about 3.8 V above VSS.
+     - noted
+     - Stated in benches/stress.py: the bulk is left out because a gate above VDD inverts
+       its channel, which shields the oxide from the bulk. No check of the inversion was
+       added.
+     - None.
+   * - mp1's on-resistance was quoted as 1.7 kohm, its value at ss, 105 C; at ss, -40 C
+       it is 2.72 kohm.
+     - noted
+     - The comment names its corner.
+     - Bootstrap bench at ss (tracking gate drive 1.41 V).
+
+Review of the built converter
+-----------------------------
+
+The converter as landed with its model, flow and datasheet was reviewed from its
+netlists, benches, logs and documents, with a clean-clone run of CI, `make adc` from a
+path with capitals, block runs at ff and a second configuration at one corner. Each row
+gives the finding, its severity, what was done, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1. The stress rows judged a figure rounded to 10 mV, so 1.9807 V passed a limit of
+       1.98 V.
+     - serious
+     - Every stress row reads stress_unrounded_v, printed at full precision. The
+       comparator's row then misses and stands on signoff/pending.
+     - Rows comparator_stress, bootstrap_stress, bootstrap_powerup_stress,
+       bootstrap_stress_fast_cold and driver_stress at every corner.
+   * - M2. The bootstrap sat at its device limit at ff, the bench's shared source decided
+       the verdict, and the driver pull-ups were not counted.
+     - serious
+     - Every bootstrap device that holds a whole supply is thick oxide (reviewed in the
+       table above), each side of each converter has its own 500 ohm source, each input
+       pin carries a 1.8 pF capacitor inside the IP, and the drivers have a stress figure
+       of their own.
+     - Rows bootstrap_stress, bootstrap_powerup_stress and their thick-oxide rows at every
+       corner and at the crossings; row driver_stress, on signoff/pending.
+   * - M3. The model's 20 seeds exercise almost no capacitor error, and model_agreement
+       cannot fail on the words.
+     - serious
+     - Rows of the project's own run the model at the 2.8 %/sqrt(area) mismatch of the
+       kit's reference model file in CI, and a planted-error case compares the model's
+       words and codes with the transistors' at every corner.
+     - Rows model_dnl_reference_mismatch, model_missing_codes_reference_mismatch,
+       model_sndr_reference_mismatch and model_agreement_planted; the planted model fault
+       model_planted_b10_dropped, caught by model_agreement_planted and not by
+       model_agreement.
+   * - M4. Whole raw-code words lose half a code at the b9 and b10 transitions.
+     - minor
+     - The words keep half raw codes and the sum is rounded once to 10 bits.
+     - Logic bench case with an odd planted error; stretch row model_dnl_tight.
+   * - M5. A 'tool:' row that signoff can serve.
+     - serious
+     - signoff/sar_adc_crossing.toml holds the crossing (ff, 105 C, 1.62 V, resistors
+       high) as its one corner, and CI runs every configuration in signoff/.
+     - Row preamp_gain_ff_passives_high of that configuration.
+   * - M6. The pending list lost cdac_area and cdac_coupling and misnamed a cause.
+     - serious
+     - Both rows are back with their figures, and the cause of model_dnl_tight names the
+       b9 and b10 words.
+     - signoff/pending as CI prints it.
+   * - M7. Install and error paths fail as a user meets them.
+     - serious
+     - .ci/run installs numpy through apt for the system python or through pip, the
+       benches run in the project's environment, make adc ends every run on an interrupt
+       and replaces its last complete results only when a run completes, a missing tool or
+       kit stops the run with one line, and the model stops on a short or garbled
+       parameter file.
+     - tests/test_setup_errors.py (PDK_ROOT unset, PDK_ROOT without the kit, ngspice and
+       signoff off PATH) and tests/test_model_parameters.py; an interrupt of make adc
+       after ngspice had started, run by hand, left no run behind.
+   * - M8. Most of the power is spent where nothing is converted.
+     - noted
+     - The preamplifier runs on a third of its current with a half-width pair. Clock
+       gating of the calibration registers and a leaner VCM divider are not done.
+     - Row power.

@@ -287,3 +287,82 @@ was a delay cell that took 0.6 ns of the output budget, and its clock tree used 
 buffers. Port buffers are forced to buf_2 and clock buffers limited to clkbuf_2, 4 and 8,
 which cut the sequencer's power from 234 to 202 uW and raised setup slack from 1.01 to
 1.23 ns.
+
+## Device stress of the front end
+
+**Every 1.8 V device of the bootstrap sat at the rail at ff.** Judged unrounded, 18 of the
+bootstrap's 22 device types held 1.9800 to 1.9862 V at ff, the control inverters among
+them, because any node that moves a millivolt past a rail for 0.2 ns leaves no margin when
+VDD is 1.98 V. Moving the bottom of C3 later could not remove the 2 mV that the boost
+current leaves across mn5. Every device that holds a whole supply in some phase is now a
+thick-oxide g5v0d10v5 device judged against its 5 V rating, and the four 1.8 V devices
+left (mn2, the pump pair and mn10) hold at most 1.84 V.
+
+**The thick control chain closed the switch late.** With the slower thick inverters the
+bottom plates floated 0.3 ns longer at the track edge and fell to -0.52 V at ff, which put
+2.45 V across a driver pull-up. mp2 and mn4 now take TRACK directly, with mn4 at 4 um and
+mp1 at 20 um, which brought the driver figure back to 2.23 V, about that of the old
+bootstrap in the same bench (2.235 V).
+
+**The delay of track_e was set by the wrong stage.** A 10 um x 10 um capacitor made the
+weak thick inverter ahead of it the delay (6 ns at ss). A 5 um x 5 um MIM behind 24 um of
+res_high_po now sets it.
+
+**The driver pull-ups see more than 1.98 V.** The bottom plates float between the release
+of the drivers and the closing of the input switches while the top switches pull the top
+plates to VCM, and they fall by up to 0.5 V when VCM is still settling from VDD. Later
+conversions still leave 1.983 to 1.986 V on the b10 and b6 pull-ups from the input
+switch's turn-off charge and the top-plate release. The figure is printed at every corner
+and the row stands on signoff/pending, since the cure lies in the order of the drivers or
+in thick-oxide pull-ups.
+
+**The two converters of the bootstrap bench shared one source.** Both copies were driven
+through one 500 ohm resistor a side, so each saw the other's kicks. Each side of each copy
+now has its own source, and each input pin a 1.8 pF pin capacitor as in sar_core.
+
+## Leaner comparator and its layout
+
+**A 32 um input pair raised the noise at ff.** At a third of the former tail current the
+pair was first halved twice, to 32 um. The smaller drain capacitance widened the
+preamplifier's band and the noise read 0.254 mV at ff against the 0.25 mV target. The pair
+is 48 um, which gives 0.226 mV on the schematic and 0.178 mV extracted.
+
+**Longer loads pushed the pair out of saturation.** Loads of 256 um for more gain set the
+output common mode so high that at ff, 105 C, 1.62 V with resistors high the pair left
+saturation and the gain fell to 0.80. The loads are 192 um, three times the former
+length, and the gain at that crossing is 7.27.
+
+**The latch's stress figure stays above 1.98 V at ff.** At the reset edge lp falls and
+kicks ln below ground while lnb holds VDD, so an output-inverter device sees a few tenths
+of a millivolt over 1.98 V for longer than 0.2 ns on the schematic (1.9807 V). Eight sized
+variants (wider reset switches, stronger keepers, a slower internal clock, a smaller tail
+and smaller cross-coupled devices) moved the worst device between 1.98007 and 1.98041 V
+and none reached the limit. In the drawing the lp and ln wires couple 3.3 fF and the
+figure is 2.029 V at ff. The latch was left as it was and the row stands on
+signoff/pending.
+
+**The first drawn latch decided wrongly for 20 mV.** The tail's drain sat beside dn only,
+and lp and ln crossed unequal numbers of tracks. The tail is drawn as two mirrored halves
+and lp and ln cross over at the centre. The internal clock track then still ran to one
+side only and left 3 to 10 mV of offset, which carrying it equally far to the other side
+removed.
+
+**q was kicked 0.1 V above VDD in the drawing.** With q and qb on adjacent tracks a set
+edge coupled onto the other node, and the stress figure read 1.899 V at tt. They are
+drawn at opposite ends of the channel (1.849 V). An order with the clock track at the top
+gave 2.049 V at ff and was reverted.
+
+**Generated devices landed 0.265 um off their grid.** The kit's generator places the
+instance's corner, not its origin, at the given box. Each device's origin is now taken
+from a probe run of the generator.
+
+**Drawing rules.** Unused gate pads on metal 1 and via landings on metal 3 were below
+minimum area, and equal-width wires at the lp and ln crossover replaced metal 4 notches.
+
+**LVS failed on the wire-load capacitors.** The schematic's estimated loads (cwp, cwn)
+are ideal elements with nothing drawn to match. They were removed once the preamplifier
+was drawn, since its extraction carries the real wiring.
+
+**The drawn latch resolves 1 mV only with the preamplifier ahead of it.** Alone it has 1 to
+2 mV of systematic offset and does not resolve 1 mV at tt and ff. Its own row drives it
+with 5 mV, which is 1 mV at the comparator input times the preamplifier's least gain of 5.
