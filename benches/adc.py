@@ -357,7 +357,7 @@ def array_bit_errors(settings):
 def parse_log(text):
     codes = [(int(m.group(1)), float(m.group(2))) for m in re.finditer(r"signet code (\d+) at ([\d.]+) ns", text)]
     ready = re.search(r"signet ready at ([\d.]+) ns", text)
-    words = re.search(r"signet words (-?\d+) (-?\d+) (-?\d+) (-?\d+) fault (\d+)", text)
+    words = re.search(r"signet words (-?\d+(?:\.\d)?) (-?\d+(?:\.\d)?) (-?\d+(?:\.\d)?) (-?\d+(?:\.\d)?) fault (\d+)", text)
     supply = re.search(r"signet supply (\S+) (\S+) (\S+)", text)
     return codes, ready, words, supply
 
@@ -405,9 +405,9 @@ def run(flows):
     cal_clocks = (ready_ns - reset_release_ns()) / PERIOD_NS
     print(f"cal_clocks = {int(cal_clocks + 0.999)}")
     print(f"cal_fault = {int(words.group(5))}")
-    words_read = {bit: int(words.group(index + 1)) for index, bit in enumerate(CALIBRATED_BITS)}
+    words_read = {bit: float(words.group(index + 1)) for index, bit in enumerate(CALIBRATED_BITS)}
     for bit, word in words_read.items():
-        print(f"word_b{bit} = {word}")
+        print(f"word_b{bit} = {word:.1f}")
     if settings["errors"]:
         # the array's own errors are measured as well as the planted ones, so each eps is
         # held against the capacitors that the run simulates
@@ -415,10 +415,10 @@ def run(flows):
         planted = bit_errors({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
         expected = array_bit_errors(settings)
         for bit in CALIBRATED_BITS:
-            print(f"eps_b{bit} = {measured[bit]}")
+            print(f"eps_b{bit} = {measured[bit]:.1f}")
             print(f"planted_eps_b{bit} = {planted[bit]}")
             print(f"array_eps_b{bit} = {expected[bit]:.3f}")
-        print(f"word_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS):.3f}")
+        print(f"word_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS)}")
 
     i_vdd, i_vref, v_ibias = (float(x) for x in supply.groups())
     analog_uw = (-i_vdd * settings["vdd"] - i_vref * settings["vref"] + v_ibias * settings["ibias"]) * 1e6
@@ -471,7 +471,7 @@ def run(flows):
         # this run's, so their devices do not share this run's draws and no comparison holds
         print("note: the model is compared with the transistors only without mismatch samples")
     else:
-        compare_model(settings, converted[: len(points)])
+        compare_model(settings, converted[: len(points)], words_read)
     return 0
 
 
@@ -483,28 +483,47 @@ def mismatch_sample(settings):
     return float(switch.group(1)) != 0
 
 
-def compare_model(settings, transistor_codes):
+def compare_model(settings, transistor_codes, transistor_words):
     """The model with its noise off, at the same corner and seed, at the same DC points.
 
     Its parameters come from the block runs of benches/model_params.py. With planted units
-    the model's weights carry the same kit units, from the AC run of one of them.
+    the model's weights carry the same kit units, from the AC run of one of them, so that its
+    words must follow the transistors' as well as its codes.
     """
     folder = settings["dir"]
-    parameters = model_params.measure(settings)
+    building = model.start_build(folder)
+    try:
+        parameters = model_params.measure(settings)
+    except BaseException:
+        building.kill()
+        raise
     if settings["errors"]:
         unit = array_charges(settings)["unit"]
         for bit, units in PLANTED_UNITS.items():
             for side in ("p", "n"):
                 parameters[f"cap_{side}{bit}"] += units * unit
-    binary = model.build(folder)
+    binary = model.finish_build(folder, building)
     figures = model.run_model(settings, parameters, binary, quiet=True, points=True, ramp=False, tone=False)
     kind, codes, _ = records.read_record(folder / "model_points.txt")
     if kind != "points" or len(codes) != len(transistor_codes):
         raise SystemExit(f"adc bench: the model gave a {kind} record of {len(codes)} codes")
     print("model_codes " + " ".join(str(c) for c in codes))
+    print("transistor_codes " + " ".join(str(c) for c in transistor_codes))
+    model_words = {bit: float(figures[f"word_b{bit}"]) for bit in CALIBRATED_BITS}
+    print("model_words " + " ".join(f"{model_words[bit]:.1f}" for bit in CALIBRATED_BITS))
+    print("transistor_words " + " ".join(f"{transistor_words[bit]:.1f}" for bit in CALIBRATED_BITS))
     for bit in CALIBRATED_BITS:
-        print(f"model_word_b{bit} = {figures[f'word_b{bit}']}")
-    print(f"model_error_lsb = {max(abs(int(a) - int(b)) for a, b in zip(codes, transistor_codes))}")
+        print(f"model_word_b{bit} = {model_words[bit]:.1f}")
+    word_error = max(abs(model_words[bit] - transistor_words[bit]) for bit in CALIBRATED_BITS)
+    code_error = max(abs(int(a) - int(b)) for a, b in zip(codes, transistor_codes))
+    print(f"model_word_error_codes = {word_error}")
+    print(f"model_code_error_lsb = {code_error}")
+    # calibration brings both to the ideal codes whatever errors each array holds, so with planted
+    # units the codes alone cannot show a model that lost them, and its words must agree as well
+    if settings["errors"] and word_error > 1:
+        print(f"note: no model_error_lsb, because the model's words differ from the transistors' by {word_error} raw codes")
+    else:
+        print(f"model_error_lsb = {code_error}")
 
 
 if __name__ == "__main__":

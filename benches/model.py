@@ -8,6 +8,7 @@ sequencer in Verilator: calibration, a ramp for code density and a coherent tone
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import zlib
@@ -75,24 +76,41 @@ def write_parameters(parameters, path):
             handle.write(f"{name} {value:.9e}\n")
 
 
-def build(folder):
-    """The sequencer, the model and the bench, compiled by Verilator into the run folder."""
+def start_build(folder):
+    """The sequencer, the model and the bench, compiled by Verilator into the run folder.
+
+    The build needs no parameter, so it runs beside the block runs.
+    """
     command = [
         "verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
         "--top-module", "model_tb", "-Mdir", "obj", "-o", "model_tb",
     ] + [str(ROOT / source) for source in SOURCES]
-    with open(folder / "build.log", "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
+    handle = open(folder / "build.log", "w")
+    process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    handle.close()
+    return process
+
+
+def finish_build(folder, process):
+    if process.wait() != 0:
         raise SystemExit(f"model bench: verilator failed\n{(folder / 'build.log').read_text()[-3000:]}")
     return folder / "obj" / "model_tb"
 
 
-def simulate(folder, binary, arguments, log_name):
+def build(folder):
+    return finish_build(folder, start_build(folder))
+
+
+def simulate(folder, command, log_name):
+    """One run of a built model; a parameter file that the model refuses ends the bench with the
+    model's own one-line reason."""
     with open(folder / log_name, "w") as handle:
-        result = subprocess.run([str(binary)] + arguments, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
     log = (folder / log_name).read_text()
     if result.returncode != 0:
+        refused = re.search(r"sar_model: (.+)$", log, re.MULTILINE)
+        if refused:
+            raise SystemExit(f"model bench: parameter file {refused.group(1).strip()}")
         raise SystemExit(f"model bench: the model run failed\n{log[-3000:]}")
     figures = {}
     for line in log.splitlines():
@@ -128,7 +146,7 @@ def run_model(settings, parameters, binary, *, quiet=False, points=False, ramp=T
     if tone:
         cycles = spectrum.coherent_cycles(TONE_SAMPLES, SAMPLE_RATE, TONE_FREQUENCY)
         arguments += [f"+tone_samples={TONE_SAMPLES}", f"+tone_cycles={cycles}", f"+tone_dbfs={TONE_DBFS}"]
-    return simulate(folder, binary, arguments, f"{prefix}.log")
+    return simulate(folder, [str(binary)] + arguments, f"{prefix}.log")
 
 
 def static_figures(folder, figures, settings):
@@ -172,10 +190,15 @@ def main():
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    parameters = widen_mismatch(model_params.measure(settings), settings)
+    building = start_build(folder)
+    try:
+        parameters = widen_mismatch(model_params.measure(settings), settings)
+    except BaseException:
+        building.kill()
+        raise
     for name in ("offset_v", "noise_v", "settle_tau_ns", "parasitic_p", "vcm_v"):
         print(f"parameter_{name} = {parameters[name]:.6g}")
-    binary = build(folder)
+    binary = finish_build(folder, building)
     figures = run_model(settings, parameters, binary)
     for name in ("cal_clocks", "cal_fault", "word_b7", "word_b8", "word_b9", "word_b10"):
         print(f"{name} = {figures[name]}")

@@ -326,8 +326,15 @@ gives the finding, its severity, what was done, and the run that covers it.
        model_agreement.
    * - M4. Whole raw-code words lose half a code at the b9 and b10 transitions.
      - minor
-     - The words keep half raw codes and the sum is rounded once to 10 bits.
-     - Logic bench case with an odd planted error; stretch row model_dnl_tight.
+     - Not taken, because the change measured worse. Words kept in half raw codes with the
+       sum rounded once (14-bit sum, 5 more flops, 0 failures in the logic bench with an
+       odd planted error) gave a worst model DNL of 0.5454 LSB over 60 runs (ff, seed 19)
+       against 0.518 LSB with whole-code words, and put model_agreement at 2 LSB at ss.
+       At the kit's mismatch many measurements land on an exact tie (v+ - v- = 2) from a
+       pair-against-b6 balance, which rounding toward zero drops and a half code keeps as
+       0.5, four times over in the b10 word. The sequencer keeps whole-code words.
+     - Stretch row model_dnl_tight (0.518 LSB, on signoff/pending); the half-code runs
+       were made outside CI on a patched copy (model rows at 0.41 % and 2.8 %, 20 seeds).
    * - M5. A 'tool:' row that signoff can serve.
      - serious
      - signoff/sar_adc_crossing.toml holds the crossing (ff, 105 C, 1.62 V, resistors

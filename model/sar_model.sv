@@ -28,6 +28,17 @@ module sar_model (
   // exactly as whole units do and a tie resolves the same way in every run
   localparam real UNIT = 2.0 ** -48;
 
+  // slots of the parameters in the file
+  localparam int CAP_P = 0;
+  localparam int CAP_N = CAP_P + DUMMY + 1;
+  localparam int LEAK_V = CAP_N + DUMMY + 1;
+  localparam int LEAK_I = LEAK_V + LEAK_POINTS;
+  localparam int TRACK_V = LEAK_I + LEAK_POINTS;
+  localparam int TRACK_P = TRACK_V + TRACK_POINTS;
+  localparam int TRACK_N = TRACK_P + TRACK_POINTS;
+  localparam int SCALARS = TRACK_N + TRACK_POINTS;
+  localparam int PARAMETERS = SCALARS + 9;
+
   // parameters, ideal until loaded
   real cap [0:1][0:DUMMY];
   real parasitic [0:1];
@@ -118,49 +129,145 @@ module sar_model (
     end
   endtask
 
-  // parameter file of `name value` lines, as the model bench writes it
+  // parameter file of `name value` lines, as the model bench writes it. A file that is short,
+  // garbled or repeats a name stops the run, because a parameter left at its ideal value
+  // would give figures that look plausible.
   task automatic load_parameters;
-    string path, name;
+    string path, name, text, line, rest, missing;
     real value;
-    int handle, fields, index;
+    int handle, index, slot, number, absent;
+    bit loaded [0:PARAMETERS-1];
     if ($test$plusargs("model_quiet"))
       noise_on = 1'b0;
     if (!$value$plusargs("model_parameters=%s", path))
       return;
     handle = $fopen(path, "r");
     if (handle == 0)
-      $fatal(1, "sar_model: cannot open %s", path);
-    while (!$feof(handle)) begin
-      fields = $fscanf(handle, "%s %f\n", name, value);
-      if (fields != 2)
-        break;
-      if (!assign_parameter(name, value))
-        $fatal(1, "sar_model: unknown parameter %s in %s", name, path);
+      $fatal(1, "sar_model: %s: cannot be opened", path);
+
+    foreach (loaded[k])
+      loaded[k] = 1'b0;
+    number = 0;
+    while ($fgets(line, handle) != 0) begin
+      number++;
+      name = "";
+      rest = "";
+      text = "";
+      void'($sscanf(line, "%s %s %s", name, text, rest));
+      if (name == "")
+        continue;
+      if (text == "" || rest != "" || !is_number(text) || $sscanf(text, "%f", value) != 1)
+        $fatal(1, "sar_model: %s: line %0d is not a name and a number: %s", path, number, without_newline(line));
+      slot = assign_parameter(name, value);
+      if (slot < 0)
+        $fatal(1, "sar_model: %s: line %0d names an unknown parameter %s", path, number, name);
+      if (loaded[slot])
+        $fatal(1, "sar_model: %s: line %0d repeats %s", path, number, name);
+      loaded[slot] = 1'b1;
     end
     $fclose(handle);
+
+    absent = 0;
+    for (int k = PARAMETERS - 1; k >= 0; k--)
+      if (!loaded[k]) begin
+        absent++;
+        missing = slot_name(k);
+      end
+    if (absent > 0)
+      $fatal(1, "sar_model: %s: %0d of %0d parameters missing after line %0d, %s the first", path, absent,
+             PARAMETERS, number, missing);
+
     if ($value$plusargs("model_seed=%d", index))
       seed(index);
   endtask
 
-  function automatic bit assign_parameter(input string name, input real value);
+  function automatic bit is_number(input string text);
+    bit digits;
+    digits = 1'b0;
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] >= "0" && text[i] <= "9")
+        digits = 1'b1;
+      else if (text[i] != "." && text[i] != "e" && text[i] != "E" && text[i] != "+" && text[i] != "-")
+        return 1'b0;
+    return digits;
+  endfunction
+
+  function automatic string without_newline(input string line);
+    int last;
+    last = line.len() - 1;
+    while (last >= 0 && (line[last] == "\n" || line[last] == "\r"))
+      last--;
+    return line.substr(0, last);
+  endfunction
+
+  function automatic string scalar_name(input int index);
+    case (index)
+      0: return "parasitic_p";
+      1: return "parasitic_n";
+      2: return "vcm_v";
+      3: return "offset_v";
+      4: return "noise_v";
+      5: return "settle_tau_ns";
+      6: return "temp_c";
+      7: return "vref_v";
+      default: return "vdd_v";
+    endcase
+  endfunction
+
+  function automatic string slot_name(input int slot);
+    if (slot < CAP_N) return $sformatf("cap_p%0d", slot - CAP_P);
+    if (slot < LEAK_V) return $sformatf("cap_n%0d", slot - CAP_N);
+    if (slot < LEAK_I) return $sformatf("leak_v%0d", slot - LEAK_V);
+    if (slot < TRACK_V) return $sformatf("leak_i%0d", slot - LEAK_I);
+    if (slot < TRACK_P) return $sformatf("track_v%0d", slot - TRACK_V);
+    if (slot < TRACK_N) return $sformatf("track_tau_p%0d", slot - TRACK_P);
+    if (slot < SCALARS) return $sformatf("track_tau_n%0d", slot - TRACK_N);
+    return scalar_name(slot - SCALARS);
+  endfunction
+
+  // the parameter's slot, or -1 for an unknown name
+  function automatic int assign_parameter(input string name, input real value);
     int index;
-    if ($sscanf(name, "cap_p%d", index) == 1 && index >= 0 && index <= DUMMY) cap[P][index] = value;
-    else if ($sscanf(name, "cap_n%d", index) == 1 && index >= 0 && index <= DUMMY) cap[N][index] = value;
-    else if ($sscanf(name, "leak_v%d", index) == 1 && index >= 0 && index < LEAK_POINTS) leak_v[index] = value;
-    else if ($sscanf(name, "leak_i%d", index) == 1 && index >= 0 && index < LEAK_POINTS) leak_i[index] = value;
-    else if ($sscanf(name, "track_v%d", index) == 1 && index >= 0 && index < TRACK_POINTS) track_v[index] = value;
-    else if ($sscanf(name, "track_tau_p%d", index) == 1 && index >= 0 && index < TRACK_POINTS) track_tau[P][index] = value * 1e9;
-    else if ($sscanf(name, "track_tau_n%d", index) == 1 && index >= 0 && index < TRACK_POINTS) track_tau[N][index] = value * 1e9;
-    else if (name == "parasitic_p") parasitic[P] = value;
+    if ($sscanf(name, "cap_p%d", index) == 1 && index >= 0 && index <= DUMMY && name == $sformatf("cap_p%0d", index)) begin
+      cap[P][index] = value;
+      return CAP_P + index;
+    end
+    if ($sscanf(name, "cap_n%d", index) == 1 && index >= 0 && index <= DUMMY && name == $sformatf("cap_n%0d", index)) begin
+      cap[N][index] = value;
+      return CAP_N + index;
+    end
+    if ($sscanf(name, "leak_v%d", index) == 1 && index >= 0 && index < LEAK_POINTS && name == $sformatf("leak_v%0d", index)) begin
+      leak_v[index] = value;
+      return LEAK_V + index;
+    end
+    if ($sscanf(name, "leak_i%d", index) == 1 && index >= 0 && index < LEAK_POINTS && name == $sformatf("leak_i%0d", index)) begin
+      leak_i[index] = value;
+      return LEAK_I + index;
+    end
+    if ($sscanf(name, "track_v%d", index) == 1 && index >= 0 && index < TRACK_POINTS && name == $sformatf("track_v%0d", index)) begin
+      track_v[index] = value;
+      return TRACK_V + index;
+    end
+    if ($sscanf(name, "track_tau_p%d", index) == 1 && index >= 0 && index < TRACK_POINTS && name == $sformatf("track_tau_p%0d", index)) begin
+      track_tau[P][index] = value * 1e9;
+      return TRACK_P + index;
+    end
+    if ($sscanf(name, "track_tau_n%d", index) == 1 && index >= 0 && index < TRACK_POINTS && name == $sformatf("track_tau_n%0d", index)) begin
+      track_tau[N][index] = value * 1e9;
+      return TRACK_N + index;
+    end
+    if (name == "parasitic_p") parasitic[P] = value;
     else if (name == "parasitic_n") parasitic[N] = value;
     else if (name == "vcm_v") vcm = value;
     else if (name == "offset_v") offset_v = value;
     else if (name == "noise_v") noise_v = value;
     else if (name == "settle_tau_ns") settle_tau = value;
     else if (name == "temp_c") temp_c = value;
-    else if (name == "vref_v" || name == "vdd_v") ;
-    else return 1'b0;
-    return 1'b1;
+    else if (name != "vref_v" && name != "vdd_v") return -1;
+    for (int k = 0; k < 9; k++)
+      if (name == scalar_name(k))
+        return SCALARS + k;
+    return -1;
   endfunction
 
   // random numbers, xorshift64* and Box-Muller

@@ -83,12 +83,15 @@ The project needs these tools on PATH, as the machine's image provides them: sig
 ngspice 45 with d_cosim and libvvp, Icarus Verilog 13 (iverilog and vvp), Verilator 5
 with a C++ compiler, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts in
 $FLOW_HOME, Magic, Netgen and KLayout, and the SKY130 kit (sky130A under $PDK_ROOT), with
-Python 3.11 and make. `.ci/run` installs only what is missing of make, patch, python3,
-rsync, g++ and python3-venv (apt), numpy for python3 (pip), and pytest, gdstk, numpy and
-matplotlib into build/venv (pip, pinned in requirements.txt); it stops with "missing
-tool" when one of the tools above is not found.
+Python 3 and make. `.ci/run` installs only what is missing of make, patch, python3, rsync,
+g++, procps (pkill), util-linux (setsid) and python3-venv, and numpy for python3 (apt's
+python3-numpy for the system python, pip for any other), and the benches run in
+build/venv, which `make` builds with pytest, gdstk, numpy and matplotlib (pinned in
+requirements.txt). Both commands below first check their tools and the kit, and stop with
+one line such as `setup: missing tool: ngspice is not on PATH` or `setup: PDK_ROOT is not
+set` when one is missing.
 
-The converter at the typical corner, with the drawn array built first:
+The converter at the typical corner, with the drawn blocks built first:
 
     make adc
 
@@ -96,19 +99,18 @@ It makes two whole-converter runs side by side, from start 0 and from start 0 wi
 planted capacitor errors, and prints each run's calibration words and codes as they land,
 then the model's block runs and the model at the same DC points. It ends by printing its
 table (build/signoff/adc_tt/spec/table.md) and exits with status 0 when every row of the
-bench is met at tt. From a fresh clone of commit d0587af in a path with capitals and with
-an empty HOME it took 6 minutes 16 seconds on 8 cores, the set-up of build/venv included,
-met the nine rows of the bench and exited with status 0.
+bench is met at tt. A run writes into build/signoff/adc_tt.new, which replaces the last
+complete results only when the run completes. Ctrl-C ends every ngspice run it started and
+leaves the last complete results in place. ADC_RUN_NOTE
 
 Every test and the whole sign-off, as CI runs it:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone of commit
-bd102c0 in a path with capitals and with an empty HOME it took 1900 s (31.7 minutes) on 8
-cores. It ended SIGNOFF OPEN for sar_adc, with 29 of 31 spec items met, the two bootstrap
-stress rows open on signoff/pending and all three planted faults caught, and SIGNOFF PASS
-for cdac, with its planted layout fault caught.
+`.ci/run` installs what is missing and calls `make test`, which runs the measurement and
+set-up tests, the sequencer's testbench and synthesis check, and `signoff run` on every
+configuration in signoff/ (cdac, preamp and latch of kind analog, sar_adc and
+sar_adc_crossing of kind models), then prints signoff/pending. CI_RUN_NOTE
 
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each
@@ -120,14 +122,14 @@ and curves from the last sign-off).
 
 | Tool | Used for |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its row, and checks the drawn array (DRC, LVS, extraction) |
+| signoff | the project's sign-off: runs every bench at every corner and holds each figure to its row, and checks the drawn blocks (DRC, LVS, extraction) |
 | ngspice 45 with d_cosim and libvvp | every circuit bench, and the whole converter |
 | Icarus Verilog 13 | the sequencer's testbench around the model, and the sequencer inside ngspice |
 | Verilator 5 | the sequencer with the real-number model in the model bench |
 | Yosys with read_slang | synthesis check of the sequencer, and its synthesis in the flow |
 | OpenROAD and the OpenROAD flow scripts | the sequencer placed and routed on sky130hd, its slack at the slow and fast corners and its power |
-| Magic, Netgen, KLayout | DRC, LVS and extraction of the drawn array, through signoff |
-| Python 3.11 with numpy, pytest, gdstk and matplotlib | the bench scripts, the measurements and their tests, the layout script and the plots |
+| Magic, Netgen, KLayout | the kit's transistor generators for the preamplifier and latch (Magic), and DRC, LVS and extraction of the drawn blocks through signoff |
+| Python 3 with numpy, pytest, gdstk and matplotlib | the bench scripts, the measurements and their tests, the layout scripts and the plots |
 | SKY130 (sky130A under $PDK_ROOT) | device models, and the kit cells at the sequencer's outputs and on COMP |
 
 ## Layout of the repository
@@ -135,13 +137,14 @@ and curves from the last sign-off).
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and sar_core.spice above them with the driver bank |
-| layout/ | cdac.py, the drawn array (gdstk), and plot.py, which makes doc/cdac_layout.png |
+| layout/ | cdac.py, the drawn array (gdstk), preamp.py and latch.py, the drawn comparator (the kit's Magic generators, through magic_layout.py), and the plot scripts of doc/cdac_layout.png and doc/comparator_layout.png |
 | rtl/sar_logic.sv | the sequencer with calibration |
 | model/sar_model.sv | the real-number model of sar_core |
 | flow/ | the sequencer's flow script, constraints and switching-activity testbench |
-| benches/ | ngspice decks, the whole-converter and model bench scripts, the model's block runs, the stress figure, the datasheet's tables and plots, and the crossings configuration |
+| benches/ | ngspice decks, the whole-converter and model bench scripts, the model's block runs, the stress figure, and the crossings configuration |
 | tables/ | gm/ID, ID/W, fT and gm/gds tables of the 1.8 V devices, with their generator |
 | signet_sar/ | measurements: DC points, code density, coherent FFT, code records and the area report |
-| tests/ | measurement tests, the sequencer's testbench and the planted faults |
+| tests/ | measurement, set-up and model-parameter tests, the sequencer's testbench and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet with its curves, measurements, design review, crossings and design failures |
+| scripts/ | the set-up check, the run of make adc and its progress follower |
+| doc/ | datasheet with its curves and their generators (characteristics.py, plots.py), measurements, design review, crossings and design failures |

@@ -122,7 +122,7 @@ parameters, over 64 conversions at 1 MS/s of a 203 kHz sine at 0.99 of full scal
 
 The area report takes the drawn array from its GDS, the sequencer's footprint from the
 flow's final report and estimates every other block from its devices. The total, about
-0.096 mm², is above the area budget of 0.09 mm² in the Budgets section of the signet-sar architecture, because each side of the drawn array
+0.096 mm², is above the area budget of 0.09 mm², because each side of the drawn array
 takes 21,250 µm² against about 12,100 µm²: rule capm.2b (1.2 µm between bottom plates of
 different nets) sets a pitch of 2.48 µm between columns of different weights.
 
@@ -325,7 +325,7 @@ layout/cdac.py: 2176 units of cap_mim_m3_1 (1 µm × 1 µm) placed common-centro
 and the top plate a met4 line over every row above a met2 shield. The sign-off of
 signoff/cdac.toml passes DRC (KLayout and Magic), LVS and extraction. Inside the array the
 columns of b6 to b3 and of the pair couple up to 5.6 fF to neighbouring weights, above the
-goal of 1 fF that the architecture's section on layout sets. Those lines are driven, so the coupling does not move the weights,
+goal of 1 fF for the lines of weights that no word corrects. Those lines are driven, so the coupling does not move the weights,
 and the model's DNL over the seeds, which simulates the extracted array, shows the result.
 
 ## Model

@@ -366,3 +366,37 @@ was drawn, since its extraction carries the real wiring.
 **The drawn latch resolves 1 mV only with the preamplifier ahead of it.** Alone it has 1 to
 2 mV of systematic offset and does not resolve 1 mV at tt and ff. Its own row drives it
 with 5 mV, which is 1 mV at the comparator input times the preamplifier's least gain of 5.
+
+## Calibration words and model agreement
+
+**Half-code words made the model's DNL worse.** Keeping the error words in half raw codes
+and rounding the corrected sum once gave a worst DNL of 0.5454 LSB over 60 model runs (ff,
+seed 19) against 0.518 LSB with whole-code words. With the kit's mismatch the true errors
+are about 0.15 raw code, and a measurement often lands on an exact tie (v+ - v- = 2) from
+a balance of the pair against b6. Rounding toward zero drops such a tie, while a half
+code keeps it as 0.5 and the sum carries the b7 word four times into the b10 word. The
+sequencer keeps whole-code words.
+
+**The model and the transistors disagreed on tied words at ss.** With half-code words the
+model's nominal comparator offset of -4.9 uV sat on those ties and its words differed from
+the transistors' by 2 raw codes, so model_agreement read 2 LSB. With whole-code words both
+agree.
+
+**The planted-error agreement had no figure at ff.** With the former preamplifier the
+comparator offset bench, which searches from rest, gave -0.425 mV at ff, while the
+converter behaved as if its offset were near zero. With that offset the model's words
+(3, 6, 2.5, 6.5) differed from the transistors' (2.5, 5, 1, 3) by up to 3.5 raw codes, and
+the row printed no figure. Any model offset between -0.2 and +0.2 mV brought the words
+within one raw code. With the leaner, drawn comparator the row reads 1 LSB at tt, ss and
+ff (build/lead/adc_all), but the model's offset is still taken from rest, so the
+agreement of tied words stays sensitive to it.
+
+**A model that lost its planted units still agreed.** Calibration brings both arrays to the
+same codes whatever their errors, so the codes alone could not show a model whose b10 word
+ignored its planted units. The planted-error case now fails when any word differs by more
+than one raw code.
+
+**Icarus and Verilator limits in the model's parameter reader.** A function call inside
+fork and join_none did not elaborate, string-keyed associative arrays and case statements
+on strings are not supported, and Verilator returns -1 from $sscanf when a trailing %s
+finds nothing. The reader avoids each.
