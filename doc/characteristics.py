@@ -104,6 +104,9 @@ def transistor_table(runs):
         ("Largest device voltage, bootstrap", "bootstrap", r"{c}", "stress_unrounded_v", 3, True, "V"),
         ("Largest device voltage, bootstrap over a power-up", "bootstrap_powerup", r"{c}", "stress_unrounded_v", 3, True, "V"),
         ("Largest device voltage, comparator", "comparator", r"{c}", "stress_unrounded_v", 3, True, "V"),
+        ("Largest thick-oxide device voltage, bootstrap (rating 5 V)", "bootstrap", r"{c}", "thick_stress_unrounded_v", 3, True, "V"),
+        ("Largest device voltage, driver banks", "bootstrap", r"{c}", "driver_stress_unrounded_v", 3, True, "V"),
+        ("Largest device voltage, driver pull-ups", "bootstrap", r"{c}", "pullup_stress_unrounded_v", 3, True, "V"),
         ("Analog power (VDD, VREF and IBIAS)", "power", r"{c}", "analog_uw", 1, True, "uW"),
         ("Logic power (flow report)", "power", r"{c}", "logic_uw", 1, True, "uW"),
         ("Total power", "power", r"{c}", "total_uw", 1, True, "uW"),
@@ -155,7 +158,7 @@ def source_table(schematic, extracted):
     return "\n".join(lines)
 
 
-def model_table(runs, title):
+def model_table(runs, title, mismatch=""):
     rows = [
         ("DNL after calibration", "dnl_lsb", 3, True, "LSB"),
         ("INL after calibration", "inl_lsb", 3, True, "LSB"),
@@ -167,10 +170,11 @@ def model_table(runs, title):
         ("Gain error before trim", "gain_error_pct", 2, True, "%"),
         ("Counting error of one code's DNL", "dnl_count_error_lsb", 3, True, "LSB"),
     ]
-    counts = [len(runs.folders("model", rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+")) for corner in CORNERS]
+    pattern = r"{c}" + mismatch + r"_sample_\d+"
+    counts = [len(runs.folders("model", pattern.format(c=corner))) for corner in CORNERS]
     lines = [f"| {title} | tt | ss | ff | Unit |", "|---|---|---|---|---|"]
     for label, figure, digits, largest, unit in rows:
-        cells = corner_cells(runs, "model", lambda corner: rf"{corner}(_mim_mismatch_pct_[\d.]+)?_sample_\d+", figure, digits, largest)
+        cells = corner_cells(runs, "model", lambda corner: pattern.format(c=corner), figure, digits, largest)
         lines.append(f"| {label} | {' | '.join(cells)} | {unit} |")
     lines.append(f"| Mismatch seeds | {' | '.join(str(count) for count in counts)} | |")
     return "\n".join(lines)
@@ -244,7 +248,8 @@ def tables(spec, cdac, margin, schematic=None):
             "",
         ]
     parts += [
-        f"Transistor figures, the capacitor array extracted and every other block a schematic with estimated wire loads, "
+        f"Transistor figures, the capacitor array, preamplifier and latch extracted and every other block a schematic "
+        f"with estimated wire loads, "
         f"from the runs in {relative(spec)}. Where a corner has several runs (start states or seeds) the worst is given, "
         f"with the median in parentheses. Offset and gain error are given as magnitudes. A blank cell is a corner "
         f"at which the bench does not run.",
@@ -255,12 +260,20 @@ def tables(spec, cdac, margin, schematic=None):
         "",
         model_table(runs, "Model, signoff's MIM mismatch"),
     ]
-    if margin and (Path(margin) / "model").is_dir():
+    reference = r"_mim_mismatch_pct_2\.8"
+    if runs.folders("model", r"\w+" + reference + r"_sample_\d+"):
+        parts += [
+            "",
+            f"Model figures with a unit mismatch of 2.8 %/sqrt(area), worst (median), from the runs in {relative(spec)}/model.",
+            "",
+            model_table(runs, "Model, 2.8 % unit mismatch", reference),
+        ]
+    elif margin and (Path(margin) / "model").is_dir():
         parts += [
             "",
             f"Model figures with a unit mismatch of 2.8 %/sqrt(area), worst (median), from the runs in {relative(margin)}/model.",
             "",
-            model_table(Runs(margin), "Model, 2.8 % unit mismatch"),
+            model_table(Runs(margin), "Model, 2.8 % unit mismatch", reference),
         ]
     if cdac and (Path(cdac) / "spec" / "cdac_weights").is_dir():
         parts += ["", f"Extracted array alone, from the runs in {relative(cdac)}/spec.", "", array_table(cdac)]

@@ -22,55 +22,66 @@ before rounding to 10 bits.
 
 ## Results
 
-The capacitor array (cdac) is drawn by layout/cdac.py, and every transistor bench of the
-converter simulates its extraction (Magic, capacitance with coupling, one device a unit)
-with every other block (bootstrap, driver, preamp, latch, bias, vcm, decap) still a
-schematic with estimated wire loads. The real-number model takes its parameters from
-block runs at the same corner and mismatch seed, the extracted array's weights among
-them. The sequencer goes through the stock OpenROAD flow (sky130hd). The figures below
-come from the sign-off run of `.ci/run` on a clean clone of commit bd102c0 in a path with
-capitals and an empty HOME (its run folders are build/signoff/sar_adc/spec/BENCH/...). The
-corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C,
-passives low).
+The capacitor array, the preamplifier and the latch are drawn (layout/cdac.py with gdstk,
+layout/preamp.py and layout/latch.py with the kit's Magic generators), and every
+transistor bench of the converter simulates their extraction (Magic, capacitance with
+coupling). The bootstrap, drivers, bias, VCM and decoupling are still schematics with
+estimated wire loads. The real-number model takes its parameters from block runs at the
+same corner and mismatch seed, the extracted array's weights among them. The sequencer
+goes through the stock OpenROAD flow (sky130hd). The figures below come from the sign-off
+run of `.ci/run` on a clean clone of commit 56e1939 in a path with capitals and an empty
+HOME (its run folders are build/signoff/sar_adc/spec/BENCH/...). The corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C, passives low).
 
 | Row | Limit | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| Clocks from reset release to READY | at most 120 | 114 | every corner and start state | extracted array | adc |
-| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | ss; 0.5 LSB in three mismatch seeds at tt | extracted array | adc |
-| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.553 LSB | ss | extracted array | adc |
-| Calibration sets no range fault | 0 | 0 | every corner | extracted array | adc |
-| Each measured error with 3, 6 and 5 units added to b7, b8 and b10 | within 1 raw code | 0.989 raw code | tt | extracted array | adc |
-| Middle codes with those units added | at most 2 LSB | 0.502 LSB | tt | extracted array | adc |
-| Model with its noise off against the transistors, ten DC points | within 1 LSB | 1 LSB | tt and ff | model and extracted array | adc |
-| Model DNL after calibration, 20 seeds at each corner | at most 0.75 LSB | 0.518 LSB | ss, seed 8 | model | model |
+| Clocks from reset release to READY | at most 120 | 114 | every corner and start state | extracted array and comparator | adc |
+| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | ss; 0.5 LSB in three mismatch seeds at tt | extracted array and comparator | adc |
+| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.447 LSB | ss | extracted array and comparator | adc |
+| Calibration sets no range fault | 0 | 0 | every corner | extracted array and comparator | adc |
+| Each measured error with 3, 6 and 5 units added to b7, b8 and b10 | within 1 raw code | 0.989 raw code | tt | extracted array and comparator | adc |
+| Middle codes with those units added | at most 2 LSB | 0.502 LSB | tt | extracted array and comparator | adc |
+| Model with its noise off against the transistors, ten DC points | within 1 LSB | 1 LSB | tt | model and transistors | adc |
+| The same with the planted units, words within one raw code | within 1 LSB | 1 LSB | tt | model and transistors | adc |
+| Model DNL after calibration, 20 seeds at each corner | at most 0.75 LSB | 0.506 LSB | ss, seed 11 | model | model |
 | Model missing codes, 20 seeds at each corner | 0 | 0 | every run | model | model |
-| Model SNDR, -1 dBFS at 479.9 kHz, 20 seeds at each corner | at least 57 dB | 59.43 dB | ss, seed 14 | model | model |
-| Model SNDR at tt, 20 seeds (stretch) | at least 60 dB | 60.07 dB, met | tt, seed 12 | model | model |
-| Model DNL within 0.5 LSB (stretch) | at most 0.5 LSB | 0.518 LSB, missed in 2 of 60 runs | ss, seed 8 | model | model |
-| Model SNDR without mismatch, the row of the planted circuit fault | at least 57 dB | 60.62 dB | tt | model | model |
-| Comparator resolve time, 1 mV after a full-scale decision of the other sign | at most 8 ns | 1.14 ns | ss | extracted array | comparator |
-| Comparator input-referred noise (.noise estimate, latch included) | at most 0.6 mV at ss, 105 C | 0.166 mV | ss, 105 C | extracted array | comparator_noise |
-| Comparator noise at every corner (design target) | at most 0.25 mV | 0.211 mV | ff | extracted array | comparator_noise |
-| Preamplifier gain, ff at 1.62 V | at least 5 | 6.50 | ff, 1.62 V | extracted array | comparator_noise |
-| Comparator offset over 20 mismatch seeds | at most 50 mV | 3.83 mV | tt, seed 10 | extracted array | comparator_offset |
-| Comparator device stress, held 0.2 ns | at most 1.98 V | 1.98 V | ff | extracted array | comparator |
-| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.39 V | ss | extracted array | bootstrap |
-| Bootstrap device stress, held 0.2 ns | at most 1.98 V | 1.99 V (1.986 unrounded), not met | ff | extracted array | bootstrap |
-| Bootstrap device stress over a power-up from 0 V | at most 1.98 V | 2.00 V, not met | ff | extracted array | bootstrap_powerup |
-| DAC settling at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.048 raw code | ss | extracted array | dac_settling |
-| Top-plate leakage at the ends of the input range | at most 0.05 raw code | 0.016 raw code | ff | extracted array | dac_settling |
+| Model SNDR, -1 dBFS at 479.9 kHz, 20 seeds at each corner | at least 57 dB | 59.53 dB | ss, seed 16 | model | model |
+| Model DNL, missing codes and SNDR at the 2.8 % unit mismatch of the kit's libs.ref models, 20 seeds at each corner | at most 0.75 LSB, 0, at least 57 dB | 0.584 LSB, 0, 59.06 dB | tt, seed 6 | model | model |
+| Model SNDR at tt, 20 seeds (stretch) | at least 60 dB | 59.89 dB, missed in 2 of 20 runs | tt, seed 4 | model | model |
+| Model DNL within 0.5 LSB (stretch) | at most 0.5 LSB | 0.506 LSB, missed in 2 of 60 runs | ss, seed 11 | model | model |
+| Model SNDR without mismatch, the row of the planted circuit fault | at least 57 dB | 60.68 dB | tt | model | model |
+| Comparator resolve time, 1 mV after a full-scale decision of the other sign | at most 8 ns | 3.89 ns | ss | extracted | comparator |
+| Comparator input-referred noise (.noise estimate, latch included) | at most 0.6 mV at ss, 105 C | 0.149 mV | ss, 105 C | extracted | comparator_noise |
+| Comparator noise at every corner (design target) | at most 0.25 mV | 0.178 mV | ff | extracted | comparator_noise |
+| Preamplifier gain, ff at 1.62 V | at least 5 | 6.77 | ff, 1.62 V | extracted | comparator_noise |
+| Preamplifier gain, ff, 105 C, 1.62 V, resistors high | at least 5 | 7.27 | that crossing | extracted | sar_adc_crossing configuration |
+| Comparator offset over 20 mismatch seeds | at most 50 mV | 5.26 mV | tt, seed 9 | extracted | comparator_offset |
+| Comparator device stress, held 0.2 ns, unrounded | at most 1.98 V | 2.029 V, not met | ff | extracted | comparator |
+| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.41 V | ss | schematic | bootstrap |
+| Bootstrap 1.8 V devices, held 0.2 ns, unrounded | at most 1.98 V | 1.838 V | ff | schematic | bootstrap |
+| The same at ff, -40 C | at most 1.98 V | 1.825 V | ff, -40 C | schematic | bootstrap |
+| The same over a power-up from 0 V | at most 1.98 V | 1.849 V | ff | schematic | bootstrap_powerup |
+| Bootstrap thick-oxide devices, in conversion and over the power-up | at most 5 V | 3.380 V | ff, power-up | schematic | bootstrap, bootstrap_powerup |
+| Driver banks, held 0.2 ns, unrounded | at most 1.98 V | 2.226 V, not met | ff | schematic | bootstrap |
+| DAC settling at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.045 raw code | ss | extracted array and comparator | dac_settling |
+| Top-plate leakage at the ends of the input range | at most 0.05 raw code | 0.0045 raw code | tt | extracted array and comparator | dac_settling |
 | Uncalibrated weights (b6 to b0, pair) against their ideal shares | at most 0.25 raw code | 0.064 raw code | ff | extracted array | cdac configuration |
-| Total power at 1 MS/s, logic from the flow's report | at most 500 uW | 394.8 uW (193.3 analog, 201.5 logic) | tt | extracted array and flow | power |
+| Preamplifier gain alone, and latch resolve time for 5 mV alone | at least 5, at most 8 ns | 6.97, 4.02 ns | ff, ss | extracted | preamp and latch configurations |
+| Total power at 1 MS/s, logic from the flow's report | at most 500 uW | 354.6 uW (153.2 analog, 201.5 logic) | tt | extracted blocks and flow | power |
 | Sequencer testbench around the model, and the reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | RTL and model | logic |
 | Routed sequencer: route violations, worst setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 1.231 ns, 0.116 ns | setup at the slow library corner, hold at the fast one | flow | flow |
 
-Two rows are not met, both on the bootstrap switches at ff. Devices that hold VDD against
-the bottom plate of C3 see 6 to 20 mV more than the highest supply of 1.98 V for a fraction
-of a nanosecond when that plate is pulled below ground, as the top plates are released and
-at a track edge with the input held at 0 V. Three recorded attempts each (doc/failures.md)
-show that no size in the bootstrap removes it. Both rows stand on signoff/pending, and a
-change of topology is needed. Offset and gain error are given before any trim and bind
-nothing. The datasheet gives them with every other figure.
+Two rows of the project's own are not met and stand on signoff/pending with their
+figures. The comparator's stress row, judged now on the unrounded figure, reads 2.029 V at
+ff, where a latch node kicked below ground at the reset edge leaves an output-inverter
+device a few tens of millivolts over the supply for longer than 0.2 ns. The driver banks
+read 2.226 V at ff, because the bottom plates float and are pulled below ground between
+the release of the drivers and the closing of the input switches. Every row of the
+specification is met. The bootstrap now meets its stress rows at every corner, the
+crossings and over a power-up, because every device of it that holds a whole supply is
+thick oxide. The preamplifier runs on a third of its former current and saves 48 uW.
+Offset and gain error are given before any trim and bind nothing. The datasheet gives
+them with every other figure.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row not yet
 met is listed with its reason in signoff/pending, which CI prints. The datasheet,
@@ -101,7 +112,10 @@ then the model's block runs and the model at the same DC points. It ends by prin
 table (build/signoff/adc_tt/spec/table.md) and exits with status 0 when every row of the
 bench is met at tt. A run writes into build/signoff/adc_tt.new, which replaces the last
 complete results only when the run completes. Ctrl-C ends every ngspice run it started and
-leaves the last complete results in place. ADC_RUN_NOTE
+leaves the last complete results in place. From a fresh clone of commit 56e1939 in a path
+with capitals and with an empty HOME it took 6 minutes 2 seconds on 8 cores, with a CI
+run beside it and the set-up of build/venv included, met the ten rows of the bench and
+exited with status 0.
 
 Every test and the whole sign-off, as CI runs it:
 
@@ -110,7 +124,15 @@ Every test and the whole sign-off, as CI runs it:
 `.ci/run` installs what is missing and calls `make test`, which runs the measurement and
 set-up tests, the sequencer's testbench and synthesis check, and `signoff run` on every
 configuration in signoff/ (cdac, preamp and latch of kind analog, sar_adc and
-sar_adc_crossing of kind models), then prints signoff/pending. CI_RUN_NOTE
+sar_adc_crossing of kind models), then prints signoff/pending. On a clean clone of commit
+56e1939 in a path with capitals and with an empty HOME, with `make adc` running beside it,
+it took 3538 s (59 minutes) on 8 cores, well over the aim of 30 minutes: the sar_adc
+sign-off alone takes 2839 s for its spec rows, of which the 121 model runs (two sets of 20
+seeds at each corner) and twelve whole-converter runs are the most, and 643 s for its four
+planted faults. It ended SIGNOFF OPEN for sar_adc, with 37 of 39 spec items met, the two
+stress rows of the comparator and the drivers open on signoff/pending and all four planted
+faults caught, and SIGNOFF PASS for cdac, preamp, latch and sar_adc_crossing, with the
+planted layout faults of cdac and preamp caught.
 
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each
