@@ -357,6 +357,7 @@ gives the finding, its severity, what was done, and the run that covers it.
        after ngspice had started, run by hand, left no run behind.
    * - M8. Most of the power is spent where nothing is converted.
      - noted
-     - The preamplifier runs on a third of its current with a half-width pair. Clock
-       gating of the calibration registers and a leaner VCM divider are not done.
+     - The preamplifier runs on a third of its current with a half-width pair (23.6 uW
+       against 71.7 uW), which brings the total at tt from 394.8 to 354.6 uW. Clock gating
+       of the calibration registers and a leaner VCM divider are not done.
      - Row power.
