@@ -363,6 +363,13 @@ minimum area, and equal-width wires at the lp and ln crossover replaced metal 4 
 are ideal elements with nothing drawn to match. They were removed once the preamplifier
 was drawn, since its extraction carries the real wiring.
 
+**The smaller input pair did not reduce the dip of the preamplifier outputs.** With the
+pair at half its width the outputs still fall to -0.367 V at ff on the extracted
+comparator (-0.318 V before). The comparator bench shows that the dip comes at the latch's
+reset edge, as kickback through the latch's input pair, and not from the DAC step, and the
+three times higher load resistance recovers from it more slowly. It is counted by
+comparator_stress, which stands on signoff/pending.
+
 **The drawn latch resolves 1 mV only with the preamplifier ahead of it.** Alone it has 1 to
 2 mV of systematic offset and does not resolve 1 mV at tt and ff. Its own row drives it
 with 5 mV, which is 1 mV at the comparator input times the preamplifier's least gain of 5.
