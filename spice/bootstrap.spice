@@ -12,6 +12,8 @@
 * pfet 15 uA/um, against 320 and 81 uA/um for nfet_01v8 and pfet_01v8.
 
 * control buffers
+* thick pull-ups three to four times their pull-downs for the pfet's lower drive; track_b
+* drives mn12 and the next stage, track_d the rc below
 xtrack_np track_b TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtrack_nn track_b TRACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrack_pp track_d track_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -55,8 +57,10 @@ xmn10 top pump_b VDD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * hold: bottom and GATE to VSS, mp1 off
-* mn5 also carries the boost current at the track edge
+* mn5 also carries the boost current at the track edge. At 20 um it drives about four times
+* what mp1 sources (62 against 15 uA/um), so bottom stays near ground under that current
 xmn5 bottom track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mp2 lifts lift and mp1's 20 um gate to VDD at the hold edge, well before track_e pulls bottom down
 xmp2 lift TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mn12 and mn6 in series conduct only while both track_b and track_e are high, so GATE is
 * released first at the track edge and pulled down last at the hold edge. mn12 holds GATE's
@@ -68,11 +72,13 @@ xmn6 tail track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32
 * mp2 and mn4 take TRACK itself, two inverter delays ahead of track_d, so the switch closes
 * within about 0.5 ns at ff. The drivers float the bottom plates at the track edge, and they
 * drift below ground until the switch closes.
-* mn3 holds lift to bottom rather than to IN, because the input switches' charge pulls IN
-* below ground at the hold edge while lift sits at VDD
+* mn3 is minimum, since it only holds lift once mn4 has pulled it down. It holds lift to
+* bottom rather than to IN, because the input switches' charge pulls IN below ground at the
+* hold edge while lift sits at VDD
 xmn4 lift TRACK bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn3 lift GATE bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* mp1 20 um at |vgs| 1.3 V is about 1.3 kohm at ss, a boost time constant of about 0.4 ns
+* mp1 20 um at |vgs| 1.3 V is about 2.7 kohm at ss, -40 C, and the boost settles in about
+* 1.7 ns at ss (benches/bootstrap.sp)
 xmp1 GATE lift top top sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn2 bottom GATE IN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

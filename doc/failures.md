@@ -407,3 +407,19 @@ than one raw code.
 fork and join_none did not elaborate, string-keyed associative arrays and case statements
 on strings are not supported, and Verilator returns -1 from $sscanf when a trailing %s
 finds nothing. The reader avoids each.
+
+## Scripts
+
+**The unrounded stress figure printed as a numpy type.** The first unrounded print gave
+`np.float64(1.80108134743814)`, which signoff could not read, so the row had no value. The
+figure is converted to a plain float before it is printed.
+
+**An interrupt of make adc left ngspice running.** signoff starts each bench run in a
+process group of its own, so a kill of signoff's group missed the ngspice runs, and the
+progress follower, a background job of a script, ignores SIGINT. The run is started in a
+session of its own, an interrupt ends every process of that session, and the follower is
+ended by name.
+
+**The set-up tests failed under make test.** A nested `make adc` inherits MAKEFLAGS and
+MAKELEVEL and prints `make[1]:` lines, which the tests did not expect. The tests clear
+those variables, as a user's shell would have them.
