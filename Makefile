@@ -6,7 +6,7 @@ PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 export PYTHON_EXE
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all setup check check-all layout tables adc model margin schematic plots flow area crossings test unit signoff pending clean
+.PHONY: all setup check check-all layout model-binary tables adc model margin schematic plots flow area crossings test unit signoff pending clean
 
 all: test
 
@@ -25,6 +25,24 @@ layout: setup
 tables:
 	$(PYTHON) tables/sweep.py
 
+# the sequencer with the real-number model, built once; every model run only runs it, after
+# checking the digest of its sources that the build leaves beside it
+MODEL_SOURCES := rtl/sar_logic.sv model/sar_model.sv benches/model_tb.sv
+MODEL_DIGEST := build/model/sources.sha256
+
+model-binary: $(MODEL_DIGEST)
+
+# the Verilator runtime is built at -O2 (its own default is -Os) and linked with the model by
+# LTO, because its event scheduler takes most of a run's time
+$(MODEL_DIGEST): $(MODEL_SOURCES)
+	rm -rf build/model
+	mkdir -p build/model
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+	  -Mdir build/model/obj -o ../model_tb -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2" \
+	  -CFLAGS -flto -LDFLAGS -flto=1 $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+	  || { tail -30 build/model/build.log; exit 1; }
+	cat $(MODEL_SOURCES) | sha256sum > $@
+
 ADC_OUT := build/signoff/adc_tt
 
 # the tools that make adc and make test call, checked before anything runs
@@ -38,23 +56,23 @@ check-all:
 	@scripts/check_setup.sh $(TEST_TOOLS)
 
 # signoff sim prints nothing until its runs end, so the runs' logs are followed meanwhile
-adc: check layout
+adc: check layout model-binary
 	@scripts/run_adc.sh $(CONFIG) $(ADC_OUT) $(PYTHON)
 
 # one run of the real-number model at tt, without mismatch samples
-model: layout
+model: layout model-binary
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
 
 # the model's 20 seeds at each corner with the unit mismatch of the kit's libs.ref models
 # (2.8 %/sqrt(area)) in place of the 0.41 % that signoff loads; a missed row does not stop it
 MARGIN_OUT := build/margin
-margin: layout
+margin: layout model-binary
 	-signoff sim $(CONFIG) model --corner tt,ss,ff --samples 20 --at mim_mismatch_pct=2.8 -j 8 --out $(MARGIN_OUT)
 	@echo "table: $(MARGIN_OUT)/spec/table.md"
 
 # the transistor benches with the capacitor array as its schematic, for the datasheet's
 # schematic column; a missed row does not stop it
-schematic: layout
+schematic: layout model-binary
 	-signoff sim $(CONFIG) adc comparator comparator_noise bootstrap dac_settling --corner tt,ss,ff --samples 0 --schematic -j 8 --out build/schematic
 
 # the sequencer through the stock OpenROAD flow, with its slack, area and power
@@ -78,8 +96,8 @@ CROSSING_ADC ?= ff_hot_low_supply_passives_high
 
 # each block's short benches at the crossings of the ranges, then the converter at the worst one;
 # a missed row does not stop the second step, and both tables are kept
-crossings: layout
-	-signoff sim benches/crossings.toml comparator comparator_noise bootstrap dac_settling --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings/blocks
+crossings: layout model-binary
+	-signoff sim benches/crossings.toml comparator comparator_noise bootstrap bootstrap_powerup dac_settling --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings/blocks
 	-signoff sim benches/crossings.toml adc --corner $(CROSSING_ADC) --samples 0 --at start=0 -j 2 --out build/crossings/adc
 	@echo "tables: build/crossings/blocks/spec/table.md build/crossings/adc/spec/table.md"
 
@@ -92,10 +110,8 @@ unit: setup
 # because every bench of the converter simulates their extraction
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
-	done; exit $$status
+signoff: layout model-binary
+	@scripts/signoff_all.sh $(CONFIGS)
 
 pending:
 	@echo "signoff/pending:"

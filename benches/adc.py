@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 import model_params  # noqa: E402
+import stress  # noqa: E402
 from signet_sar import linearity, records  # noqa: E402
 
 PERIOD_NS = 62.5
@@ -35,11 +36,14 @@ DC_POINTS = [
 ]
 POWER_POINTS = [(0.3, 0.75), (-0.7, 0.75), (0.9, 0.75), (-0.1, 0.75)]
 
-# extra units that the errors case adds to each side's array
-PLANTED_UNITS = {7: 3, 8: 6, 10: 5}
-CALIBRATED_BITS = (7, 8, 9, 10)
+PLANTED_UNITS = model.PLANTED_UNITS
+CALIBRATED_BITS = model.CALIBRATED_BITS
 
 MAX_STEP_NS = 2
+
+# driver banks judged by benches/stress.py, and the pattern of their pull-ups
+DRIVER_BANKS = ["xcore.xdriversp", "xcore.xdriversn"]
+PULLUP_PATTERN = r"xb[0-9]+[.]xmp$"
 
 LOGIC_OUTPUTS = (
     [f"hi{i}" for i in range(12, -1, -1)]
@@ -182,7 +186,45 @@ def core_netlist(settings):
     return copy
 
 
-def deck(settings, vvp, points, stop_ns):
+def driver_nodes(settings, text):
+    """Every terminal net of the driver banks' transistors, as the deck names them."""
+    folder = settings["dir"]
+    (folder / "adc.sp").write_text(text)
+    lines = stress.logical_lines(folder / "adc.sp")
+    cells = stress.subcircuits(stress.logical_lines(Path(settings["netlist"])) + stress.logical_lines(core_netlist(settings)) + lines)
+    nets = {net for device in stress.transistors_of(lines, cells, DRIVER_BANKS) for net in device[1:4]}
+    return sorted(nets - {"0"})
+
+
+def stress_saves(nodes):
+    """save and write lines for the stress nodes, besides the vectors that the run measures."""
+    vectors = [f"v({node})" for node in nodes]
+    lines = ["save i(vdd) i(vref_source) v(ibias) v(xcore.topp) v(xcore.topn) v(comp) v(clk)"]
+    lines += ["save " + " ".join(vectors[i:i + 8]) for i in range(0, len(vectors), 8)]
+    writes = ["write stress.raw " + " ".join(vectors[:8])]
+    writes += ["+ " + " ".join(vectors[i:i + 8]) for i in range(8, len(vectors), 8)]
+    return "\n".join(lines) + "\n", "\n".join(writes) + "\n"
+
+
+def driver_stress(settings):
+    """Driver-bank stress of the run, as driver_* figures, and the pull-ups alone as pullup_*."""
+    banks = ",".join(DRIVER_BANKS)
+    command = [sys.executable, str(ROOT / "benches/stress.py"), *DRIVER_BANKS, "--group", f"pullup={banks}@{PULLUP_PATTERN}",
+               "--deck", "adc.sp", "--cells", str(settings["netlist"]), "--cells", str(core_netlist(settings)), "--data", "stress.raw"]
+    result = subprocess.run(command, cwd=settings["dir"], capture_output=True, text=True,
+                            env={**os.environ, "SIGNOFF_DIR": str(settings["dir"])})
+    if result.returncode != 0:
+        # the row then has no figure and fails
+        print(f"note: no driver stress: {(result.stdout + result.stderr).strip()[-500:]}")
+        return
+    for line in result.stdout.splitlines():
+        if line.startswith("note:") or line.startswith("pullup_"):
+            print(line)
+        else:
+            print("driver_" + line)
+
+
+def deck(settings, vvp, points, stop_ns, nodes=None):
     vdd = settings["vdd"]
     vref = settings["vref"]
     ready_ns = reset_release_ns() + CAL_CLOCKS * PERIOD_NS
@@ -195,6 +237,7 @@ def deck(settings, vvp, points, stop_ns):
     )
     core_controls = " ".join([f"hi{i}" for i in range(13)] + [f"lo{i}" for i in range(13)])
     release = reset_release_ns()
+    saves, writes = stress_saves(nodes) if nodes else ("", "")
     return f"""signet-sar whole converter, corner {settings['corner']}, start {settings['start']}
 .include {settings['header']}
 .include {settings['netlist']}
@@ -241,13 +284,13 @@ xcore vdd 0 vref ibias vip vin clk sample_in sample_top pump {core_controls} com
 {start_conditions(settings['start'], vdd)}
 
 .control
-tran 1n {stop_ns}n 0 {MAX_STEP_NS}n
+{saves}tran 1n {stop_ns}n 0 {MAX_STEP_NS}n
 meas tran i_vdd avg i(vdd) from={ready_ns}n to={stop_ns}n
 meas tran i_vref avg i(vref_source) from={ready_ns}n to={stop_ns}n
 meas tran v_ibias avg v(ibias) from={ready_ns}n to={stop_ns}n
 echo "signet supply $&i_vdd $&i_vref $&v_ibias"
 {group_measures(settings, ready_ns, stop_ns)}wrdata waveforms.txt v(xcore.topp) v(xcore.topn) v(comp) v(clk)
-.endc
+{writes}.endc
 .end
 """
 
@@ -288,19 +331,6 @@ def nominal_ready_ns():
     release = reset_release_ns()
     edges = (release + (CAL_CLOCKS - 1) * PERIOD_NS - 10) / PERIOD_NS
     return 10 + int(edges + 0.999) * PERIOD_NS
-
-
-def bit_errors(accumulated):
-    """eps_k = delta_k - sum of delta_j for j from 7 to k - 1.
-
-    Applied to planted units e_k it gives e_k - sum of e_j, the error that the
-    measurement of b_k sees. Each eps is held on its own, because one raw code of
-    error in one measurement reappears in every word above it.
-    """
-    result = {}
-    for bit in CALIBRATED_BITS:
-        result[bit] = accumulated[bit] - sum(accumulated[lower] for lower in CALIBRATED_BITS if lower < bit)
-    return result
 
 
 def array_charges(settings):
@@ -385,7 +415,10 @@ def run(flows):
     vvp = compile_logic(folder)
     points = POWER_POINTS if args.power else DC_POINTS
     stop_ns = nominal_ready_ns() + (len(points) * CONVERSION_CLOCKS + 1) * PERIOD_NS
-    (folder / "adc.sp").write_text(deck(settings, vvp, points, stop_ns))
+    text = deck(settings, vvp, points, stop_ns)
+    if not args.power:
+        text = deck(settings, vvp, points, stop_ns, driver_nodes(settings, text))
+    (folder / "adc.sp").write_text(text)
     (folder / ".spiceinit").write_text(model_params.SPICEINIT)
     # the power bench makes its own flow run for the logic power, beside the transistors
     flow = start_flow(folder) if args.power else None
@@ -401,6 +434,8 @@ def run(flows):
     codes, ready, words, supply = parse_log(log)
     if not ready or not words or not supply:
         raise SystemExit("adc bench: the log has no ready time, words or supply currents")
+    if not args.power:
+        driver_stress(settings)
     ready_ns = float(ready.group(1))
     cal_clocks = (ready_ns - reset_release_ns()) / PERIOD_NS
     print(f"cal_clocks = {int(cal_clocks + 0.999)}")
@@ -411,8 +446,8 @@ def run(flows):
     if settings["errors"]:
         # the array's own errors are measured as well as the planted ones, so each eps is
         # held against the capacitors that the run simulates
-        measured = bit_errors(words_read)
-        planted = bit_errors({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
+        measured = model.errors_from_words(words_read)
+        planted = model.errors_from_words({bit: PLANTED_UNITS.get(bit, 0) for bit in CALIBRATED_BITS})
         expected = array_bit_errors(settings)
         for bit in CALIBRATED_BITS:
             print(f"eps_b{bit} = {measured[bit]:.1f}")
@@ -491,18 +526,10 @@ def compare_model(settings, transistor_codes, transistor_words):
     words must follow the transistors' as well as its codes.
     """
     folder = settings["dir"]
-    building = model.start_build(folder)
-    try:
-        parameters = model_params.measure(settings)
-    except BaseException:
-        building.kill()
-        raise
+    binary = model.model_binary()
+    parameters = model_params.measure(settings)
     if settings["errors"]:
-        unit = array_charges(settings)["unit"]
-        for bit, units in PLANTED_UNITS.items():
-            for side in ("p", "n"):
-                parameters[f"cap_{side}{bit}"] += units * unit
-    binary = model.finish_build(folder, building)
+        parameters = model.plant_units(parameters, array_charges(settings)["unit"])
     figures = model.run_model(settings, parameters, binary, quiet=True, points=True, ramp=False, tone=False)
     kind, codes, _ = records.read_record(folder / "model_points.txt")
     if kind != "points" or len(codes) != len(transistor_codes):

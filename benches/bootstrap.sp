@@ -1,7 +1,9 @@
 bootstrap with a full-scale input step every conversion, pump and tracking as in conversion
 
 .param period=62.5n edge=0.2n
+* reset release at tstart, clock 0 of the first conversion after the 114 clocks of calibration
 .param tstart=10n
+.param first={tstart+114*period}
 
 .include $ROOT/spice/sar_core.spice
 
@@ -33,26 +35,35 @@ lref vref_l vref 1n
 xdecap vref 0 decap
 
 * inputs swapped in the middle of every conversion, each pin through its own source impedance
-vip_source ip_source 0 pulse(1.5 0 {tstart+8*period} 5n 5n {16*period-5n} {32*period})
-vin_source in_source 0 pulse(0 1.5 {tstart+8*period} 5n 5n {16*period-5n} {32*period})
+vip_source ip_source 0 pulse(1.5 0 {first+8*period} 5n 5n {16*period-5n} {32*period})
+vin_source in_source 0 pulse(0 1.5 {first+8*period} 5n 5n {16*period-5n} {32*period})
 rip0 ip_source ip0 500
 rin0 in_source in0 500
 rip1 ip_source ip1 500
 rin1 in_source in1 500
 
-* sequencer outputs: track on clocks 0 to 2.5, top switches on clocks 0 and 1, pump high on
-* odd clocks 3 to 13, drivers from clock 3 at the code of the sample (full scale, then zero)
-vtrack track_source 0 pulse(0 {vdd} {tstart} {edge} {edge} {2.5*period-edge} {16*period})
-vsample sample_source 0 pulse(0 {vdd} {tstart} {edge} {edge} {2*period-edge} {16*period})
-vhi hi_source 0 pulse(0 {vdd} {tstart+3*period} {edge} {edge} {13*period-edge} {32*period})
-vlo lo_source 0 pulse(0 {vdd} {tstart+19*period} {edge} {edge} {13*period-edge} {32*period})
-vdummy dummy_source 0 pulse(0 {vdd} {tstart+3*period} {edge} {edge} {13*period-edge} {16*period})
-vpump pump_source 0 pwl(0 0 {3*period} 0 {3*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0
-+ {5*period} 0 {5*period+edge} {vdd} {6*period} {vdd} {6*period+edge} 0
-+ {7*period} 0 {7*period+edge} {vdd} {8*period} {vdd} {8*period+edge} 0
-+ {9*period} 0 {9*period+edge} {vdd} {10*period} {vdd} {10*period+edge} 0
-+ {11*period} 0 {11*period+edge} {vdd} {12*period} {vdd} {12*period+edge} 0
-+ {13*period} 0 {13*period+edge} {vdd} {14*period} {vdd} {14*period+edge} 0 {16*period} 0) td={tstart} r=0
+* sequencer outputs
+* Calibration comes first, as after every reset, so that VCM and the pump have settled when
+* the first conversion starts. Its top-plate switches and pump follow the sequencer, and its
+* drivers hold the zero code, the last code before the first sample of 1.5 V.
+* From clock 0 of each conversion: top switches on clocks 0 and 1, track from the falling edge
+* of clock 0 to that of clock 2, drivers released with track and taken on clock 3 at the code
+* of the sample (full scale, then zero), pump high on clocks 4, 6 ... 14.
+vtrack track_source 0 pulse(0 {vdd} {first+0.5*period} {edge} {edge} {2*period-edge} {16*period})
+vsample_high sample_high 0 {vdd}
+vsample_calibration sample_calibration sample_high pulse(0 {-vdd} {tstart+20*period} {edge} {edge} {10*period-edge} {12*period} 8)
+vsample_conversion sample_source sample_calibration pulse(0 {-vdd} {first+2*period} {edge} {edge} {14*period-edge} {16*period})
+vhi hi_source 0 pulse(0 {vdd} {first+3*period} {edge} {edge} {13.5*period-edge} {32*period})
+vlo_start lo_start 0 pwl(0 {vdd} {first+0.5*period} {vdd} {first+0.5*period+edge} 0)
+vlo lo_source lo_start pulse(0 {vdd} {first+19*period} {edge} {edge} {13.5*period-edge} {32*period})
+vdummy dummy_source 0 pulse({vdd} 0 {first+0.5*period} {edge} {edge} {2*period-edge} {16*period})
+vpump_calibration pump_calibration 0 pulse(0 {vdd} {tstart+3*period} {edge} {edge} {period-edge} {2*period} 55)
+vpump pump_source pump_calibration pwl(0 0 {4*period} 0 {4*period+edge} {vdd} {5*period} {vdd} {5*period+edge} 0
++ {6*period} 0 {6*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0
++ {8*period} 0 {8*period+edge} {vdd} {9*period} {vdd} {9*period+edge} 0
++ {10*period} 0 {10*period+edge} {vdd} {11*period} {vdd} {11*period+edge} 0
++ {12*period} 0 {12*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0
++ {14*period} 0 {14*period+edge} {vdd} {15*period} {vdd} {15*period+edge} 0 {16*period} 0) td={first} r=0
 vhold hold_source 0 {vdd}
 rtrack track_source track 100
 rsample sample_source sample 100
@@ -77,25 +88,12 @@ ibias1 vdd ibias1 {ibias}
 
 .options reltol=1e-4
 .control
-save v(ip0) v(ip1) v(in0) v(in1) v(ip_source) v(in_source) v(xs0.bn10) v(xs1.bn10) v(xs0.gatep) v(xs1.gatep) v(xs0.bp10) v(xs1.bp10) v(xs0.xbootp.top) v(xs0.xbootp.pump_b)
-save v(vdd) v(vref) v(track) v(pump) v(hi) v(lo) v(dummy_lo) v(hold_a)
-foreach copy xs0 xs1
-  foreach side p n
-    set boot = {$copy}.xboot{$side}
-    save v({$copy}.gate{$side}) v({$boot}.track_b) v({$boot}.track_d) v({$boot}.track_s) v({$boot}.track_e)
-    save v({$boot}.pump_n) v({$boot}.pump_p) v({$boot}.pump_a) v({$boot}.pump_b)
-    save v({$boot}.top) v({$boot}.bottom) v({$boot}.lift) v({$boot}.tail)
-    foreach driver xb10 xb9 xb8 xb7 xb6 xb5 xb4 xb3 xb2 xb1 xb0 xpa xpb xbd
-      set inner = {$copy}.xdrivers{$side}.{$driver}
-      save v({$inner}.hi_b) v({$inner}.lo_b) v({$inner}.lo_d)
-    end
-  end
-  save v({$copy}.bp9) v({$copy}.bp8) v({$copy}.bp7) v({$copy}.bp6) v({$copy}.bp5) v({$copy}.bp4) v({$copy}.bp3)
-  save v({$copy}.bp2) v({$copy}.bp1) v({$copy}.bp0) v({$copy}.bpa) v({$copy}.bpb) v({$copy}.bpd)
-  save v({$copy}.bn9) v({$copy}.bn8) v({$copy}.bn7) v({$copy}.bn6) v({$copy}.bn5) v({$copy}.bn4) v({$copy}.bn3)
-  save v({$copy}.bn2) v({$copy}.bn1) v({$copy}.bn0) v({$copy}.bna) v({$copy}.bnb) v({$copy}.bnd)
-end
-tran 10p 4.2u 0 0.5n
+save allv
+tran 10p 11.325u 0 0.5n
+
+* every node voltage for benches/stress.py, whose figures are taken from clock 0 of the first
+* conversion on; calibration holds the start from the bench's initial states and is printed apart
+write stress.raw
 
 let source0 = (v(ip0) gt v(xs0.bp10)) * v(ip0) + (v(ip0) le v(xs0.bp10)) * v(xs0.bp10)
 let source1 = (v(ip1) gt v(xs1.bp10)) * v(ip1) + (v(ip1) le v(xs1.bp10)) * v(xs1.bp10)
@@ -109,8 +107,8 @@ let diff1 = 1000 * (v(ip_source) - v(in_source) - v(xs1.bp10) + v(xs1.bn10))
 
 * last tracking phase, from 10 ns after TRACK rises
 let period = 62.5n
-let last = 10n + 4 * 16 * period
-let from = last + 10n
+let last = 10n + 114 * period + 4 * 16 * period
+let from = last + 0.5 * period + 10n
 let sampled = last + 2 * period
 let opened = last + 2.5 * period - 0.3n
 let pump_from = last - 4 * period
@@ -137,6 +135,22 @@ meas tran open_error1 find error1 at=$&opened
 meas tran top_hold find v(xs0.xbootp.top) at=$&last
 meas tran pump_high max v(xs0.xbootp.pump_b) from=$&pump_from to=$&last
 
+* time constant of the whole input network from the decay of the tracking error between 10 ns
+* and 40 ns after TRACK rises, past the charge sharing with the pin capacitors
+let tau_from = last + 0.5 * period + 10n
+let tau_to = tau_from + 30n
+let early0 = 1e-3
+let early1 = 1e-3
+let late0 = 1e3
+let late1 = 1e3
+meas tran early0 find diff0 at=$&tau_from
+meas tran early1 find diff1 at=$&tau_from
+meas tran late0 find diff0 at=$&tau_to
+meas tran late1 find diff1 at=$&tau_to
+let tau0 = 30 / ln(abs(early0) / abs(late0))
+let tau1 = 30 / ln(abs(early1) / abs(late1))
+let input_tau_ns = (tau0 gt tau1) * tau0 + (tau0 le tau1) * tau1
+
 let vgs_track_v = (vgs_start0 lt vgs_start1) * vgs_start0 + (vgs_start0 ge vgs_start1) * vgs_start1
 let settle_error_mv = (abs(open_error0) gt abs(open_error1)) * abs(open_error0) + (abs(open_error0) le abs(open_error1)) * abs(open_error1)
 let sample_error_mv = (abs(sample_error0) gt abs(sample_error1)) * abs(sample_error0) + (abs(sample_error0) le abs(sample_error1)) * abs(sample_error1)
@@ -149,86 +163,7 @@ echo "vgs_start0_v = $&vgs_start0"
 echo "vgs_start1_v = $&vgs_start1"
 echo "c3_top_hold_v = $&top_hold"
 echo "pump_high_v = $&pump_high"
+echo "input_tau_ns = $&input_tau_ns"
 
-* node voltages of both bootstraps and all four driver banks for benches/stress.py, whose
-* figures are taken from the second conversion on; the first holds the pump's start from the
-* bench's initial states and is printed apart
-set wr_singlescale
-set wr_vecnames
-wrdata stress.txt v(xs0.gatep) v(xs0.xbootp.track_b) v(xs0.xbootp.track_d) v(xs0.xbootp.track_s)
-+ v(xs0.xbootp.track_e) v(xs0.xbootp.pump_n) v(xs0.xbootp.pump_p) v(xs0.xbootp.pump_a)
-+ v(xs0.xbootp.pump_b) v(xs0.xbootp.top) v(xs0.xbootp.bottom) v(xs0.xbootp.lift) v(xs0.xbootp.tail)
-+ v(xs0.gaten) v(xs0.xbootn.track_b) v(xs0.xbootn.track_d) v(xs0.xbootn.track_s)
-+ v(xs0.xbootn.track_e) v(xs0.xbootn.pump_n) v(xs0.xbootn.pump_p) v(xs0.xbootn.pump_a)
-+ v(xs0.xbootn.pump_b) v(xs0.xbootn.top) v(xs0.xbootn.bottom) v(xs0.xbootn.lift) v(xs0.xbootn.tail)
-+ v(xs1.gatep) v(xs1.xbootp.track_b) v(xs1.xbootp.track_d) v(xs1.xbootp.track_s)
-+ v(xs1.xbootp.track_e) v(xs1.xbootp.pump_n) v(xs1.xbootp.pump_p) v(xs1.xbootp.pump_a)
-+ v(xs1.xbootp.pump_b) v(xs1.xbootp.top) v(xs1.xbootp.bottom) v(xs1.xbootp.lift) v(xs1.xbootp.tail)
-+ v(xs1.gaten) v(xs1.xbootn.track_b) v(xs1.xbootn.track_d) v(xs1.xbootn.track_s)
-+ v(xs1.xbootn.track_e) v(xs1.xbootn.pump_n) v(xs1.xbootn.pump_p) v(xs1.xbootn.pump_a)
-+ v(xs1.xbootn.pump_b) v(xs1.xbootn.top) v(xs1.xbootn.bottom) v(xs1.xbootn.lift) v(xs1.xbootn.tail)
-+ v(xs0.xdriversp.xb10.hi_b) v(xs0.xdriversp.xb10.lo_b) v(xs0.xdriversp.xb10.lo_d)
-+ v(xs0.xdriversp.xb9.hi_b) v(xs0.xdriversp.xb9.lo_b) v(xs0.xdriversp.xb9.lo_d)
-+ v(xs0.xdriversp.xb8.hi_b) v(xs0.xdriversp.xb8.lo_b) v(xs0.xdriversp.xb8.lo_d)
-+ v(xs0.xdriversp.xb7.hi_b) v(xs0.xdriversp.xb7.lo_b) v(xs0.xdriversp.xb7.lo_d)
-+ v(xs0.xdriversp.xb6.hi_b) v(xs0.xdriversp.xb6.lo_b) v(xs0.xdriversp.xb6.lo_d)
-+ v(xs0.xdriversp.xb5.hi_b) v(xs0.xdriversp.xb5.lo_b) v(xs0.xdriversp.xb5.lo_d)
-+ v(xs0.xdriversp.xb4.hi_b) v(xs0.xdriversp.xb4.lo_b) v(xs0.xdriversp.xb4.lo_d)
-+ v(xs0.xdriversp.xb3.hi_b) v(xs0.xdriversp.xb3.lo_b) v(xs0.xdriversp.xb3.lo_d)
-+ v(xs0.xdriversp.xb2.hi_b) v(xs0.xdriversp.xb2.lo_b) v(xs0.xdriversp.xb2.lo_d)
-+ v(xs0.xdriversp.xb1.hi_b) v(xs0.xdriversp.xb1.lo_b) v(xs0.xdriversp.xb1.lo_d)
-+ v(xs0.xdriversp.xb0.hi_b) v(xs0.xdriversp.xb0.lo_b) v(xs0.xdriversp.xb0.lo_d)
-+ v(xs0.xdriversp.xpa.hi_b) v(xs0.xdriversp.xpa.lo_b) v(xs0.xdriversp.xpa.lo_d)
-+ v(xs0.xdriversp.xpb.hi_b) v(xs0.xdriversp.xpb.lo_b) v(xs0.xdriversp.xpb.lo_d)
-+ v(xs0.xdriversp.xbd.hi_b) v(xs0.xdriversp.xbd.lo_b) v(xs0.xdriversp.xbd.lo_d) v(xs0.bp10)
-+ v(xs0.bp9) v(xs0.bp8) v(xs0.bp7) v(xs0.bp6) v(xs0.bp5) v(xs0.bp4) v(xs0.bp3) v(xs0.bp2) v(xs0.bp1)
-+ v(xs0.bp0) v(xs0.bpa) v(xs0.bpb) v(xs0.bpd) v(xs0.xdriversn.xb10.hi_b) v(xs0.xdriversn.xb10.lo_b)
-+ v(xs0.xdriversn.xb10.lo_d) v(xs0.xdriversn.xb9.hi_b) v(xs0.xdriversn.xb9.lo_b)
-+ v(xs0.xdriversn.xb9.lo_d) v(xs0.xdriversn.xb8.hi_b) v(xs0.xdriversn.xb8.lo_b)
-+ v(xs0.xdriversn.xb8.lo_d) v(xs0.xdriversn.xb7.hi_b) v(xs0.xdriversn.xb7.lo_b)
-+ v(xs0.xdriversn.xb7.lo_d) v(xs0.xdriversn.xb6.hi_b) v(xs0.xdriversn.xb6.lo_b)
-+ v(xs0.xdriversn.xb6.lo_d) v(xs0.xdriversn.xb5.hi_b) v(xs0.xdriversn.xb5.lo_b)
-+ v(xs0.xdriversn.xb5.lo_d) v(xs0.xdriversn.xb4.hi_b) v(xs0.xdriversn.xb4.lo_b)
-+ v(xs0.xdriversn.xb4.lo_d) v(xs0.xdriversn.xb3.hi_b) v(xs0.xdriversn.xb3.lo_b)
-+ v(xs0.xdriversn.xb3.lo_d) v(xs0.xdriversn.xb2.hi_b) v(xs0.xdriversn.xb2.lo_b)
-+ v(xs0.xdriversn.xb2.lo_d) v(xs0.xdriversn.xb1.hi_b) v(xs0.xdriversn.xb1.lo_b)
-+ v(xs0.xdriversn.xb1.lo_d) v(xs0.xdriversn.xb0.hi_b) v(xs0.xdriversn.xb0.lo_b)
-+ v(xs0.xdriversn.xb0.lo_d) v(xs0.xdriversn.xpa.hi_b) v(xs0.xdriversn.xpa.lo_b)
-+ v(xs0.xdriversn.xpa.lo_d) v(xs0.xdriversn.xpb.hi_b) v(xs0.xdriversn.xpb.lo_b)
-+ v(xs0.xdriversn.xpb.lo_d) v(xs0.xdriversn.xbd.hi_b) v(xs0.xdriversn.xbd.lo_b)
-+ v(xs0.xdriversn.xbd.lo_d) v(xs0.bn10) v(xs0.bn9) v(xs0.bn8) v(xs0.bn7) v(xs0.bn6) v(xs0.bn5)
-+ v(xs0.bn4) v(xs0.bn3) v(xs0.bn2) v(xs0.bn1) v(xs0.bn0) v(xs0.bna) v(xs0.bnb) v(xs0.bnd)
-+ v(xs1.xdriversp.xb10.hi_b) v(xs1.xdriversp.xb10.lo_b) v(xs1.xdriversp.xb10.lo_d)
-+ v(xs1.xdriversp.xb9.hi_b) v(xs1.xdriversp.xb9.lo_b) v(xs1.xdriversp.xb9.lo_d)
-+ v(xs1.xdriversp.xb8.hi_b) v(xs1.xdriversp.xb8.lo_b) v(xs1.xdriversp.xb8.lo_d)
-+ v(xs1.xdriversp.xb7.hi_b) v(xs1.xdriversp.xb7.lo_b) v(xs1.xdriversp.xb7.lo_d)
-+ v(xs1.xdriversp.xb6.hi_b) v(xs1.xdriversp.xb6.lo_b) v(xs1.xdriversp.xb6.lo_d)
-+ v(xs1.xdriversp.xb5.hi_b) v(xs1.xdriversp.xb5.lo_b) v(xs1.xdriversp.xb5.lo_d)
-+ v(xs1.xdriversp.xb4.hi_b) v(xs1.xdriversp.xb4.lo_b) v(xs1.xdriversp.xb4.lo_d)
-+ v(xs1.xdriversp.xb3.hi_b) v(xs1.xdriversp.xb3.lo_b) v(xs1.xdriversp.xb3.lo_d)
-+ v(xs1.xdriversp.xb2.hi_b) v(xs1.xdriversp.xb2.lo_b) v(xs1.xdriversp.xb2.lo_d)
-+ v(xs1.xdriversp.xb1.hi_b) v(xs1.xdriversp.xb1.lo_b) v(xs1.xdriversp.xb1.lo_d)
-+ v(xs1.xdriversp.xb0.hi_b) v(xs1.xdriversp.xb0.lo_b) v(xs1.xdriversp.xb0.lo_d)
-+ v(xs1.xdriversp.xpa.hi_b) v(xs1.xdriversp.xpa.lo_b) v(xs1.xdriversp.xpa.lo_d)
-+ v(xs1.xdriversp.xpb.hi_b) v(xs1.xdriversp.xpb.lo_b) v(xs1.xdriversp.xpb.lo_d)
-+ v(xs1.xdriversp.xbd.hi_b) v(xs1.xdriversp.xbd.lo_b) v(xs1.xdriversp.xbd.lo_d) v(xs1.bp10)
-+ v(xs1.bp9) v(xs1.bp8) v(xs1.bp7) v(xs1.bp6) v(xs1.bp5) v(xs1.bp4) v(xs1.bp3) v(xs1.bp2) v(xs1.bp1)
-+ v(xs1.bp0) v(xs1.bpa) v(xs1.bpb) v(xs1.bpd) v(xs1.xdriversn.xb10.hi_b) v(xs1.xdriversn.xb10.lo_b)
-+ v(xs1.xdriversn.xb10.lo_d) v(xs1.xdriversn.xb9.hi_b) v(xs1.xdriversn.xb9.lo_b)
-+ v(xs1.xdriversn.xb9.lo_d) v(xs1.xdriversn.xb8.hi_b) v(xs1.xdriversn.xb8.lo_b)
-+ v(xs1.xdriversn.xb8.lo_d) v(xs1.xdriversn.xb7.hi_b) v(xs1.xdriversn.xb7.lo_b)
-+ v(xs1.xdriversn.xb7.lo_d) v(xs1.xdriversn.xb6.hi_b) v(xs1.xdriversn.xb6.lo_b)
-+ v(xs1.xdriversn.xb6.lo_d) v(xs1.xdriversn.xb5.hi_b) v(xs1.xdriversn.xb5.lo_b)
-+ v(xs1.xdriversn.xb5.lo_d) v(xs1.xdriversn.xb4.hi_b) v(xs1.xdriversn.xb4.lo_b)
-+ v(xs1.xdriversn.xb4.lo_d) v(xs1.xdriversn.xb3.hi_b) v(xs1.xdriversn.xb3.lo_b)
-+ v(xs1.xdriversn.xb3.lo_d) v(xs1.xdriversn.xb2.hi_b) v(xs1.xdriversn.xb2.lo_b)
-+ v(xs1.xdriversn.xb2.lo_d) v(xs1.xdriversn.xb1.hi_b) v(xs1.xdriversn.xb1.lo_b)
-+ v(xs1.xdriversn.xb1.lo_d) v(xs1.xdriversn.xb0.hi_b) v(xs1.xdriversn.xb0.lo_b)
-+ v(xs1.xdriversn.xb0.lo_d) v(xs1.xdriversn.xpa.hi_b) v(xs1.xdriversn.xpa.lo_b)
-+ v(xs1.xdriversn.xpa.lo_d) v(xs1.xdriversn.xpb.hi_b) v(xs1.xdriversn.xpb.lo_b)
-+ v(xs1.xdriversn.xpb.lo_d) v(xs1.xdriversn.xbd.hi_b) v(xs1.xdriversn.xbd.lo_b)
-+ v(xs1.xdriversn.xbd.lo_d) v(xs1.bn10) v(xs1.bn9) v(xs1.bn8) v(xs1.bn7) v(xs1.bn6) v(xs1.bn5)
-+ v(xs1.bn4) v(xs1.bn3) v(xs1.bn2) v(xs1.bn1) v(xs1.bn0) v(xs1.bna) v(xs1.bnb) v(xs1.bnd) v(ip0)
-+ v(in0) v(ip1) v(in1) v(track) v(pump) v(vdd) v(vref) v(hi) v(lo) v(dummy_lo) v(hold_a)
 .endc
 .end

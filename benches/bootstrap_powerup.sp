@@ -8,17 +8,21 @@ bootstrap power-up from a discharged die, through reset, calibration and the fir
 
 .include $ROOT/spice/sar_core.spice
 
-.subckt front_side vdd vref ip in track pump sample hi lo dummy_lo pair_hi pair_lo hold ibias
+.subckt front_side vdd vref ip in track pump sample hi lo pair_hi pair_lo hold ibias
 xbootp vdd 0 track pump ip gatep bootstrap
 xbootn vdd 0 track pump in gaten bootstrap
+
+* dummy pull-down while the inputs are not tracked, as in sar_core
+xsample_n_p sample_n track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsample_n_n sample_n track 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pin capacitors as in sar_core
 xcinp ip 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcinn in 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * drivers, n side with hi and lo swapped as in sar_core
-xdriversp vdd 0 vref ip gatep hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 lo lo lo lo lo lo lo lo lo lo lo pair_lo hold dummy_lo bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd driver_bank
-xdriversn vdd 0 vref in gaten lo lo lo lo lo lo lo lo lo lo lo pair_lo hold hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 dummy_lo bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd driver_bank
+xdriversp vdd 0 vref ip gatep hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 lo lo lo lo lo lo lo lo lo lo lo pair_lo hold sample_n bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd driver_bank
+xdriversn vdd 0 vref in gaten lo lo lo lo lo lo lo lo lo lo lo pair_lo hold hi hi hi hi hi hi hi hi hi hi hi pair_hi 0 sample_n bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd driver_bank
 xdacp topp bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpa bpb bpd 0 cdac
 xdacn topn bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bna bnb bnd 0 cdac
 xvcm vdd 0 vref sample topp topn vcm
@@ -44,56 +48,53 @@ rip ip_source ip 500
 rin in_source in 500
 
 * sequencer states as 0 or 1
-* clock k after reset release starts at release + k periods. The pump toggles from clock 3 to
-* clock 112 of the wait and calibration, and in clocks 4, 6 ... 14 of each conversion.
-* The drivers keep their reset state through calibration, so the first sample meets bottom
-* plates a full 1.5 V away on both sides.
+* clock k after reset release starts at release + k periods. The pump is high on clocks 3, 5 ...
+* 111 of the wait and calibration, and on clocks 4, 6 ... 14 of each conversion. The top-plate
+* switches open from clock 2 to clock 12 of each measurement and from clock 2 to the end of
+* each conversion. The drivers keep their reset state through calibration and hold it until
+* track rises, so the first sample meets bottom plates a full 1.5 V away on both sides. From
+* then on they are released with track and take the full-scale code on clock 3.
 vtrack_state track_state 0 pulse(0 1 {convert+0.5*period} {edge} {edge} {2*period-edge} {16*period})
 vpump_calibration pump_calibration 0 pulse(0 1 {release+3*period} {edge} {edge} {period-edge} {2*period} 55)
 vpump_conversion pump_conversion 0 pulse(0 1 {convert+4*period} {edge} {edge} {period-edge} {2*period})
 vpump_window pump_window 0 pulse(0 1 {convert+3.5*period} {edge} {edge} {12*period-edge} {16*period})
 vtop_calibration top_calibration 0 pulse(0 1 {release+20*period} {edge} {edge} {10*period-edge} {12*period} 8)
-vtop_conversion top_conversion 0 pulse(0 1 {convert+2*period} {edge} {edge} {13*period-edge} {16*period})
-vcode_state code_state 0 pulse(0 1 {convert+3*period} {edge} {edge} {13*period-edge} {16*period})
+vtop_conversion top_conversion 0 pulse(0 1 {convert+2*period} {edge} {edge} {14*period-edge} {16*period})
+vcode_state code_state 0 pulse(0 1 {convert+3*period} {edge} {edge} {13.5*period-edge} {16*period})
 vconverting converting 0 pwl(0 0 {convert} 0 {convert+edge} 1)
+vreleased released 0 pwl(0 0 {convert+0.5*period} 0 {convert+0.5*period+edge} 1)
 
 * sequencer outputs at the level of the logic supply, so the reset values ramp with it
 btrack track_source 0 v = v(logic) * v(track_state)
 bpump pump_source 0 v = v(logic) * (v(pump_calibration) + v(pump_conversion) * v(pump_window))
 bsample sample_source 0 v = v(logic) * (1 - v(top_calibration) - v(top_conversion))
 bhi hi_source 0 v = v(logic) * v(code_state)
-blo lo_source 0 v = v(logic) * (1 - v(converting))
-bdummy dummy_source 0 v = v(logic) * (1 - v(track_state))
-bpair_hi pair_hi_source 0 v = v(logic) * v(converting)
-bpair_lo pair_lo_source 0 v = v(logic) * (1 - v(converting))
+blo lo_source 0 v = v(logic) * (1 - v(released))
+bpair_hi pair_hi_source 0 v = v(logic) * v(released)
+bpair_lo pair_lo_source 0 v = v(logic) * (1 - v(released))
 bhold hold_source 0 v = v(logic)
 rtrack track_source track 100
 rpump pump_source pump 100
 rsample sample_source sample 100
 rhi hi_source hi 100
 rlo lo_source lo 100
-rdummy dummy_source dummy_lo 100
 rpair_hi pair_hi_source pair_hi 100
 rpair_lo pair_lo_source pair_lo 100
 rhold hold_source hold 100
 
 * P side tracks 1.5 V, N side 0 V
-xs0 vdd vref ip in track pump sample hi lo dummy_lo pair_hi pair_lo hold ibias front_side
+xs0 vdd vref ip in track pump sample hi lo pair_hi pair_lo hold ibias front_side
 
 * every node starts at 0 V, with no operating point
 .tran 10p {stop} 0 0.5n uic
 
 .options reltol=1e-4
 .control
-save v(vdd) v(ip) v(in) v(ip_source) v(in_source) v(track) v(pump) v(xs0.bp10) v(xs0.bn10)
-save v(pump_calibration) v(converting)
-foreach side p n
-  set boot = xs0.xboot{$side}
-  save v(xs0.gate{$side}) v({$boot}.track_b) v({$boot}.track_d) v({$boot}.track_s) v({$boot}.track_e)
-  save v({$boot}.pump_n) v({$boot}.pump_p) v({$boot}.pump_a) v({$boot}.pump_b)
-  save v({$boot}.top) v({$boot}.bottom) v({$boot}.lift) v({$boot}.tail)
-end
+save allv
 run
+
+* every node voltage for benches/stress.py, over the whole run
+write stress.raw
 
 * schedule from the sequencer states, preset past the run so that a miss voids the figures below
 let first_pump_edge = 1
@@ -134,15 +135,5 @@ echo "pump_b_start_v = $&pump_b_start_v"
 echo "c3_top_first_v = $&c3_top_first_v"
 echo "pump_peak_v = $&pump_peak_v"
 
-* node voltages of both bootstraps for benches/stress.py, over the whole run
-set wr_singlescale
-set wr_vecnames
-wrdata stress.txt v(xs0.gatep) v(xs0.xbootp.track_b) v(xs0.xbootp.track_d) v(xs0.xbootp.track_s)
-+ v(xs0.xbootp.track_e) v(xs0.xbootp.pump_n) v(xs0.xbootp.pump_p) v(xs0.xbootp.pump_a)
-+ v(xs0.xbootp.pump_b) v(xs0.xbootp.top) v(xs0.xbootp.bottom) v(xs0.xbootp.lift) v(xs0.xbootp.tail)
-+ v(xs0.gaten) v(xs0.xbootn.track_b) v(xs0.xbootn.track_d) v(xs0.xbootn.track_s)
-+ v(xs0.xbootn.track_e) v(xs0.xbootn.pump_n) v(xs0.xbootn.pump_p) v(xs0.xbootn.pump_a)
-+ v(xs0.xbootn.pump_b) v(xs0.xbootn.top) v(xs0.xbootn.bottom) v(xs0.xbootn.lift) v(xs0.xbootn.tail)
-+ v(ip) v(in) v(track) v(pump) v(vdd)
 .endc
 .end

@@ -22,7 +22,7 @@ vref_source vref_source 0 {vref}
 rref vref_source vref_l 1
 lref vref_l vref 1n
 xdecap vref 0 decap
-vclk clksrc 0 pwl(0 {vdd} 50n {vdd} 50.2n 0)
+vclk clksrc 0 pwl(0 {vdd} 15n {vdd} 15.2n 0)
 rclk clksrc clk 500
 cclk clk 0 20f
 
@@ -84,7 +84,7 @@ setplot const
 
 * integration phase of the latch at balance
 save v(clk) v(xlatch.clki) v(xlatch.lp) v(xlatch.ln) @m.xreplica.msky130_fd_pr__pfet_01v8_lvt[gm]
-tran 10p 80n 0 20p
+tran 10p 35n 0 20p
 let tail_on = -1
 let regenerate = -1
 let gm_latch = -1

@@ -16,8 +16,8 @@ rref vref_source vref_l 1
 lref vref_l vref 1n
 xdecap vref 0 decap
 
-* clock, one decision on the falling edge at 50 ns
-vclk clksrc 0 pulse({vdd} 0 50n {edge} {edge} {period/2-edge} {period})
+* clock, one decision on the falling edge at 15 ns
+vclk clksrc 0 pulse({vdd} 0 15n {edge} {edge} {period/2-edge} {period})
 rclk clksrc clk 500
 cclk clk 0 20f
 
@@ -46,7 +46,7 @@ repeat 14
   let middle = 0.5*(low + high)
   alterparam input = $&middle
   reset
-  tran 50p 56n 0 50p
+  tran 50p 21n 0 50p
   let half = 0.5*v(vdd)[0]
   let decided = v(comp)[length(time) - 1]
   if decided > half

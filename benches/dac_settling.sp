@@ -2,6 +2,8 @@ DAC settling of both sides through the VREF path, all decisions forced
 
 .param period=62.5n edge=0.2n tstart=10n step=62.5n off=0
 * clock edges from the sampling instant, one clock apart, or three for the final values
+* the drivers hold the last code (zero) until the falling edge of clock 0
+.param release={tstart+0.5*period}
 .param c2={tstart+2*period}
 .param c3={c2+1*step}
 .param c4={c2+2*step}
@@ -40,50 +42,60 @@ xcinn in 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 vsample sample_source 0 pwl(0 {vdd} {c2} {vdd} {c2+edge} {off})
 rsample sample_source sample 100
 
-* sequencer outputs, P-side sense: b10 trial, every bit decided 0 except the pair, kept at 1
+* sequencer outputs, P-side sense: released on the falling edge of clock 0, b9 to b0 at ground
+* from clock 3, b10 trial, every bit decided 0 except the pair, kept at 1
 vhi_b10 hi_b10_source 0 pwl(0 0 {c3} 0 {c3+edge} {vdd} {c4} {vdd} {c4+edge} 0)
 rhi_b10 hi_b10_source hi_b10 100
-vlo_b10 lo_b10_source 0 pwl(0 {vdd} {c3} {vdd} {c3+edge} 0 {c4} 0 {c4+edge} {vdd})
+vlo_b10 lo_b10_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c4} 0 {c4+edge} {vdd})
 rlo_b10 lo_b10_source lo_b10 100
 vhi_b9 hi_b9_source 0 pwl(0 0 {c4} 0 {c4+edge} {vdd} {c5} {vdd} {c5+edge} 0)
 rhi_b9 hi_b9_source hi_b9 100
-vlo_b9 lo_b9_source 0 pwl(0 {vdd} {c4} {vdd} {c4+edge} 0 {c5} 0 {c5+edge} {vdd})
+vlo_b9 lo_b9_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c4} {vdd} {c4+edge} 0 {c5} 0 {c5+edge} {vdd})
 rlo_b9 lo_b9_source lo_b9 100
 vhi_b8 hi_b8_source 0 pwl(0 0 {c5} 0 {c5+edge} {vdd} {c6} {vdd} {c6+edge} 0)
 rhi_b8 hi_b8_source hi_b8 100
-vlo_b8 lo_b8_source 0 pwl(0 {vdd} {c5} {vdd} {c5+edge} 0 {c6} 0 {c6+edge} {vdd})
+vlo_b8 lo_b8_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c5} {vdd} {c5+edge} 0 {c6} 0 {c6+edge} {vdd})
 rlo_b8 lo_b8_source lo_b8 100
 vhi_b7 hi_b7_source 0 pwl(0 0 {c6} 0 {c6+edge} {vdd} {c7} {vdd} {c7+edge} 0)
 rhi_b7 hi_b7_source hi_b7 100
-vlo_b7 lo_b7_source 0 pwl(0 {vdd} {c6} {vdd} {c6+edge} 0 {c7} 0 {c7+edge} {vdd})
+vlo_b7 lo_b7_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c6} {vdd} {c6+edge} 0 {c7} 0 {c7+edge} {vdd})
 rlo_b7 lo_b7_source lo_b7 100
 vhi_b6 hi_b6_source 0 pwl(0 0 {c9} 0 {c9+edge} {vdd} {c10} {vdd} {c10+edge} 0)
 rhi_b6 hi_b6_source hi_b6 100
-vlo_b6 lo_b6_source 0 pwl(0 {vdd} {c9} {vdd} {c9+edge} 0 {c10} 0 {c10+edge} {vdd})
+vlo_b6 lo_b6_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c9} {vdd} {c9+edge} 0 {c10} 0 {c10+edge} {vdd})
 rlo_b6 lo_b6_source lo_b6 100
 vhi_b5 hi_b5_source 0 pwl(0 0 {c10} 0 {c10+edge} {vdd} {c11} {vdd} {c11+edge} 0)
 rhi_b5 hi_b5_source hi_b5 100
-vlo_b5 lo_b5_source 0 pwl(0 {vdd} {c10} {vdd} {c10+edge} 0 {c11} 0 {c11+edge} {vdd})
+vlo_b5 lo_b5_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c10} {vdd} {c10+edge} 0 {c11} 0 {c11+edge} {vdd})
 rlo_b5 lo_b5_source lo_b5 100
 vhi_b4 hi_b4_source 0 pwl(0 0 {c11} 0 {c11+edge} {vdd} {c12} {vdd} {c12+edge} 0)
 rhi_b4 hi_b4_source hi_b4 100
-vlo_b4 lo_b4_source 0 pwl(0 {vdd} {c11} {vdd} {c11+edge} 0 {c12} 0 {c12+edge} {vdd})
+vlo_b4 lo_b4_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c11} {vdd} {c11+edge} 0 {c12} 0 {c12+edge} {vdd})
 rlo_b4 lo_b4_source lo_b4 100
 vhi_b3 hi_b3_source 0 pwl(0 0 {c12} 0 {c12+edge} {vdd} {c13} {vdd} {c13+edge} 0)
 rhi_b3 hi_b3_source hi_b3 100
-vlo_b3 lo_b3_source 0 pwl(0 {vdd} {c12} {vdd} {c12+edge} 0 {c13} 0 {c13+edge} {vdd})
+vlo_b3 lo_b3_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c12} {vdd} {c12+edge} 0 {c13} 0 {c13+edge} {vdd})
 rlo_b3 lo_b3_source lo_b3 100
 vhi_b2 hi_b2_source 0 pwl(0 0 {c13} 0 {c13+edge} {vdd} {c14} {vdd} {c14+edge} 0)
 rhi_b2 hi_b2_source hi_b2 100
-vlo_b2 lo_b2_source 0 pwl(0 {vdd} {c13} {vdd} {c13+edge} 0 {c14} 0 {c14+edge} {vdd})
+vlo_b2 lo_b2_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c13} {vdd} {c13+edge} 0 {c14} 0 {c14+edge} {vdd})
 rlo_b2 lo_b2_source lo_b2 100
 vhi_b1 hi_b1_source 0 pwl(0 0 {c14} 0 {c14+edge} {vdd} {c15} {vdd} {c15+edge} 0)
 rhi_b1 hi_b1_source hi_b1 100
-vlo_b1 lo_b1_source 0 pwl(0 {vdd} {c14} {vdd} {c14+edge} 0 {c15} 0 {c15+edge} {vdd})
+vlo_b1 lo_b1_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd}
++ {c14} {vdd} {c14+edge} 0 {c15} 0 {c15+edge} {vdd})
 rlo_b1 lo_b1_source lo_b1 100
 vhi_b0 hi_b0_source 0 pwl(0 0 {c15} 0 {c15+edge} {vdd})
 rhi_b0 hi_b0_source hi_b0 100
-vlo_b0 lo_b0_source 0 pwl(0 {vdd} {c15} {vdd} {c15+edge} 0)
+vlo_b0 lo_b0_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {c3} 0 {c3+edge} {vdd} {c15} {vdd} {c15+edge} 0)
 rlo_b0 lo_b0_source lo_b0 100
 vhi_pa hi_pa_source 0 pwl(0 {vdd})
 rhi_pa hi_pa_source hi_pa 100
@@ -93,7 +105,7 @@ vhi_pb hi_pb_source 0 pwl(0 0 {c8} 0 {c8+edge} {vdd})
 rhi_pb hi_pb_source hi_pb 100
 vlo_pb lo_pb_source 0 pwl(0 {vdd} {c8} {vdd} {c8+edge} 0)
 rlo_pb lo_pb_source lo_pb 100
-vlo_bd lo_bd_source 0 {vdd}
+vlo_bd lo_bd_source 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0 {tstart+2.5*period} 0 {tstart+2.5*period+edge} {vdd})
 rlo_bd lo_bd_source lo_bd 100
 
 * both sides, the N side with hi and lo swapped, input switches held open
@@ -148,7 +160,7 @@ foreach level -0.3 0
   alterparam off=$level
   alterparam step=62.5n
   reset
-  tran 0.1n 1.05u 0 0.5n
+  tran 0.1n 1u 0 0.5n
   let vd = v(topp) - v(topn)
   let latches = vector(16)
   let k = 3
@@ -197,8 +209,8 @@ let leakage_codes = vecmax(abs(leaks))
 let sampled = 10n + 2 * clock
 let top_min_p = -1e3
 let top_min_n = -1e3
-meas tran top_min_p min v(topp) from=$&sampled to=1.05u
-meas tran top_min_n min v(topn) from=$&sampled to=1.05u
+meas tran top_min_p min v(topp) from=$&sampled to=1u
+meas tran top_min_n min v(topn) from=$&sampled to=1u
 let top_min_v = (top_min_p lt top_min_n) * top_min_p + (top_min_p ge top_min_n) * top_min_n
 
 * time constants from the last crossing of 95 % of each step, driver delay included

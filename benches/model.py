@@ -6,9 +6,11 @@ blocks at the corner and seed (benches/model_params.py). The model then runs wit
 sequencer in Verilator: calibration, a ramp for code density and a coherent tone.
 """
 import argparse
+import hashlib
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import zlib
@@ -35,12 +37,18 @@ SIGNOFF_UNIT_MISMATCH_PCT = 0.41
 UNITS = [2 ** i for i in range(11)] + [64, 64, 1]
 
 SOURCES = ["rtl/sar_logic.sv", "model/sar_model.sv", "benches/model_tb.sv"]
+BINARY = "build/model/model_tb"
+
+# extra units that the planted case adds to each side's array
+PLANTED_UNITS = {7: 3, 8: 6, 10: 5}
+CALIBRATED_BITS = (7, 8, 9, 10)
 
 
 def environment():
     settings = model_params.environment("model bench")
     mismatch = os.environ.get("SIGNOFF_MIM_MISMATCH_PCT")
     settings["mim_mismatch_pct"] = float(mismatch) if mismatch else None
+    settings["errors"] = int(float(os.environ.get("SIGNOFF_ERRORS") or 0))
     return settings
 
 
@@ -70,35 +78,87 @@ def widen_mismatch(parameters, settings):
     return widened
 
 
+def plant_units(parameters, unit):
+    """The weights with the planted units added to both sides, each unit of capacitance unit."""
+    planted = dict(parameters)
+    for bit, units in PLANTED_UNITS.items():
+        for side in ("p", "n"):
+            planted[f"cap_{side}{bit}"] += units * unit
+    return planted
+
+
+def calibration_errors(weights):
+    """eps_k = c_k - sum of c_j for j from 7 to k - 1, less 128, in raw codes of the lower array.
+
+    weights maps each bit from 0 to 10 and the dummy to the mean of the two sides' capacitance.
+    """
+    raw = sum(weights[bit] for bit in (0, 1, 2, 3, 4, 5, 6, "dummy")) / 128
+    codes = {bit: weights[bit] / raw for bit in CALIBRATED_BITS}
+    return {bit: codes[bit] - sum(codes[lower] for lower in CALIBRATED_BITS if lower < bit) - 128 for bit in CALIBRATED_BITS}
+
+
+def errors_from_words(words):
+    """eps_k = delta_k - sum of delta_j for j from 7 to k - 1, from the accumulated words.
+
+    Applied to planted units e_k it gives e_k - sum of e_j, the error that the measurement of
+    b_k sees. Each eps is held on its own, because one raw code of error in one measurement
+    reappears in every word above it.
+    """
+    return {bit: words[bit] - sum(words[lower] for lower in CALIBRATED_BITS if lower < bit) for bit in CALIBRATED_BITS}
+
+
+def planted_check(settings, parameters, binary):
+    """Calibration alone with the planted units, noise off: each measured eps against the eps of
+    the model's own weights plus the planted units, worked out here from the weights."""
+    dummy = UNITS.index(1, 11)
+    unit = (parameters["cap_p0"] + parameters["cap_n0"]) / 2
+
+    def mean(index):
+        return (parameters[f"cap_p{index}"] + parameters[f"cap_n{index}"]) / 2
+
+    weights = {bit: mean(bit) for bit in range(11)}
+    weights["dummy"] = mean(dummy)
+    for bit, units in PLANTED_UNITS.items():
+        weights[bit] += units * unit
+    expected = calibration_errors(weights)
+
+    figures = run_model(settings, plant_units(parameters, unit), binary, quiet=True, ramp=False, tone=False, prefix="planted")
+    words = {bit: float(figures[f"word_b{bit}"]) for bit in CALIBRATED_BITS}
+    measured = errors_from_words(words)
+    for bit in CALIBRATED_BITS:
+        print(f"word_b{bit} = {words[bit]:.0f}")
+        print(f"eps_b{bit} = {measured[bit]:.0f}")
+        print(f"expected_eps_b{bit} = {expected[bit]:.3f}")
+    print(f"cal_fault = {figures['cal_fault']}")
+    print(f"planted_eps_error_codes = {max(abs(measured[bit] - expected[bit]) for bit in CALIBRATED_BITS):.4f}")
+
+
 def write_parameters(parameters, path):
     with open(path, "w") as handle:
         for name, value in parameters.items():
             handle.write(f"{name} {value:.9e}\n")
 
 
-def start_build(folder):
-    """The sequencer, the model and the bench, compiled by Verilator into the run folder.
+def sources_digest():
+    digest = hashlib.sha256()
+    for source in SOURCES:
+        digest.update((ROOT / source).read_bytes())
+    return digest.hexdigest()
 
-    The build needs no parameter, so it runs beside the block runs.
+
+def model_binary():
+    """The sequencer, the model and the bench, compiled once by `make model-binary` into build/model.
+
+    The build records a digest of its sources beside the binary, and a binary built from other
+    sources would judge another model, so it is refused.
     """
-    command = [
-        "verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-        "--top-module", "model_tb", "-Mdir", "obj", "-o", "model_tb",
-    ] + [str(ROOT / source) for source in SOURCES]
-    handle = open(folder / "build.log", "w")
-    process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
-    handle.close()
-    return process
-
-
-def finish_build(folder, process):
-    if process.wait() != 0:
-        raise SystemExit(f"model bench: verilator failed\n{(folder / 'build.log').read_text()[-3000:]}")
-    return folder / "obj" / "model_tb"
-
-
-def build(folder):
-    return finish_build(folder, start_build(folder))
+    binary = ROOT / BINARY
+    digest = binary.with_name("sources.sha256")
+    if not binary.exists() or not digest.exists():
+        raise SystemExit(f"model bench: {BINARY} is missing; make model-binary builds it")
+    if digest.read_text().split()[0] != sources_digest():
+        raise SystemExit(f"model bench: {BINARY} was built from other sources; make model-binary rebuilds it")
+    return binary
 
 
 def simulate(folder, command, log_name):
@@ -190,16 +250,20 @@ def main():
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    building = start_build(folder)
-    try:
-        parameters = widen_mismatch(model_params.measure(settings), settings)
-    except BaseException:
-        building.kill()
-        raise
+    binary = model_binary()
+    details = {}
+    parameters = widen_mismatch(model_params.measure(settings, details), settings)
     for name in ("offset_v", "noise_v", "settle_tau_ns", "parasitic_p", "vcm_v"):
         print(f"parameter_{name} = {parameters[name]:.6g}")
-    binary = finish_build(folder, building)
+    print(f"block_cpu_s = {details['cpu_total_s']:.2f}")
+    if settings["errors"]:
+        planted_check(settings, parameters, binary)
+        return 0
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = run_model(settings, parameters, binary)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_cpu_s = {after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime:.2f}")
     for name in ("cal_clocks", "cal_fault", "word_b7", "word_b8", "word_b9", "word_b10"):
         print(f"{name} = {figures[name]}")
     if settings["mim_mismatch_pct"] is not None:

@@ -10,7 +10,6 @@ import math
 import os
 import re
 import resource
-import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -25,13 +24,6 @@ PORTS = [f"b{bit}" for bit in range(11)] + ["pa", "pb", "bd"]
 LEAK_LEVELS = [-0.2, -0.1, -0.05, 0.0, 0.1, 0.3, 0.6, 1.0]
 TRACK_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.0]
 
-# raw codes that the DAC moves at decisions 7 to 15 of benches/dac_settling.sp: b7 off, pair B
-# on, b6 on, then each bit off and the next on, so the net step halves down to b1 off, b0 on
-SETTLE_STEPS = [128, 64, 64, 32, 16, 8, 4, 2, 1]
-# a residue under twice the median error of all nine decisions is the offset between the
-# bench's runs rather than settling
-RESOLVED_FACTOR = 2.0
-RATIO_RANGE = (1e-12, 0.5)
 
 
 class Run:
@@ -172,42 +164,6 @@ def tracking_parameters(run, settings, params, details):
         details[f"track_gate_n{index}"] = gate_n
 
 
-def settling_parameters(run, params, details):
-    deck = (BENCHES / "dac_settling.sp").read_text()
-    delay = re.search(r"^let latch_delay = ([\d.]+)n\s*$", deck, re.MULTILINE)
-    if not delay:
-        run.fail("the deck sets no latch_delay")
-    t_latch = float(delay.group(1)) * 1e-9
-
-    residue = run.figure("residue_codes")
-    errors = re.findall(r"step_errors_codes ([^\"\n]+)", run.log)
-    if len(errors) != 1:
-        run.fail("no step errors")
-    errors = [run.number("step error", value) for value in errors[0].split()]
-    if len(errors) != len(SETTLE_STEPS):
-        run.fail(f"{len(errors)} step errors, expected {len(SETTLE_STEPS)}")
-    worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
-    if abs(abs(errors[worst]) - residue) > 1e-5 * max(residue, 1e-6):
-        run.fail(f"residue_codes {residue} is not the largest step error {errors[worst]}")
-    step = SETTLE_STEPS[worst]
-    floor = statistics.median(abs(error) for error in errors)
-
-    ratio = residue / step
-    clamped = min(max(ratio, RATIO_RANGE[0]), RATIO_RANGE[1])
-    params["settle_tau_ns"] = t_latch / math.log(1 / clamped) * 1e9
-    details.update({
-        "settle_residue_codes": residue,
-        "settle_step_codes": step,
-        "settle_decision": 7 + worst,
-        "settle_t_latch_ns": t_latch * 1e9,
-        "settle_floor_codes": floor,
-        "settle_resolved": int(residue > RESOLVED_FACTOR * floor),
-        "settle_clamped": int(clamped != ratio),
-        "settle_tau_b10_ns": run.figure("tau_b10_ns"),
-        "settle_tau_pair_ns": run.figure("tau_pair_ns"),
-    })
-
-
 def measure(settings, details=None):
     """Every model parameter at the corner and seed of settings.
 
@@ -231,7 +187,7 @@ def measure(settings, details=None):
     array = simulate(settings, "model_array")
     array_parameters(array, params, details)
 
-    offset = simulate(settings, "comparator_offset")
+    offset = simulate(settings, "model_offset")
     params["offset_v"] = offset.figure("offset_mv") * 1e-3
     details["offset_step_mv"] = offset.figure("search_step_mv")
 
@@ -239,8 +195,10 @@ def measure(settings, details=None):
     params["noise_v"] = noise.figure("noise_mv") * 1e-3
     details["noise_gain"] = noise.figure("gain")
 
-    settling = simulate(settings, "dac_settling")
-    settling_parameters(settling, params, details)
+    settling = simulate(settings, "model_settling")
+    params["settle_tau_ns"] = settling.figure("settle_tau_ns")
+    if params["settle_tau_ns"] <= 0:
+        settling.fail(f"settle_tau_ns is not positive: {params['settle_tau_ns']}")
 
     tracking = simulate(settings, "model_tracking")
     tracking_parameters(tracking, settings, params, details)
@@ -292,10 +250,6 @@ def main():
         print(f"{name} = {params[name]:.6g}")
     for name, value in details.items():
         print(f"{name} = {value:.6g}")
-    if not details["settle_resolved"]:
-        print("note: the settling residue is within the offset between the bench's runs, so settle_tau_ns is an upper bound")
-    if details["settle_clamped"]:
-        print(f"note: the settling ratio was clamped to {RATIO_RANGE}")
     (Path(args.dir) / "params.txt").write_text("".join(f"{name} {params[name]!r}\n" for name in names))
     return 0
 

@@ -2,9 +2,10 @@ on-resistance of the b10 input switches while tracking, the bootstrap pump settl
 
 .param period=62.5n edge=0.2n
 .param delta=5m
-* the pump runs for pump_warmup with the input switches open, then each cycle tracks one input level
+* the pump runs for pump_warmup as in the last clocks of calibration, with the input switches
+* open, then each conversion tracks one input level
 .param pump_warmup={8*period}
-.param cycle={6*period}
+.param cycle={16*period}
 .param t1={pump_warmup+cycle}
 .param t2={pump_warmup+2*cycle}
 .param t3={pump_warmup+3*cycle}
@@ -32,13 +33,19 @@ ebp_source bp_level 0 in 0 1
 vbp10_p bp_level bp10_p {delta}
 vbp10_n bp_level bn10_n {delta}
 
-* tracking for 2.5 clocks of every cycle, the pump high on the fourth clock of each cycle and
-* on odd clocks before the first, never while tracking
-vtrack track_source 0 pulse(0 {vdd} {pump_warmup} {edge} {edge} {2.5*period-edge} {cycle})
-vpump_cycled pump_cycled 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0
+* sequencer outputs from clock 0 of each conversion: track from the falling edge of clock 0 to
+* that of clock 2, pump high on clocks 4, 6 ... 14, and before the first conversion on clocks
+* 1, 3 and 5 as at the end of calibration
+vtrack track_source 0 pulse(0 {vdd} {pump_warmup+0.5*period} {edge} {edge} {2*period-edge} {cycle})
+vpump_calibration pump_calibration 0 pwl(0 0 {period} 0 {period+edge} {vdd} {2*period} {vdd} {2*period+edge} 0
 + {3*period} 0 {3*period+edge} {vdd} {4*period} {vdd} {4*period+edge} 0
 + {5*period} 0 {5*period+edge} {vdd} {6*period} {vdd} {6*period+edge} 0)
-vpump_cycle pump_source pump_cycled pulse(0 {vdd} {pump_warmup+3*period} {edge} {edge} {period-edge} {cycle})
+vpump pump_source pump_calibration pwl(0 0 {4*period} 0 {4*period+edge} {vdd} {5*period} {vdd} {5*period+edge} 0
++ {6*period} 0 {6*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0
++ {8*period} 0 {8*period+edge} {vdd} {9*period} {vdd} {9*period+edge} 0
++ {10*period} 0 {10*period+edge} {vdd} {11*period} {vdd} {11*period+edge} 0
++ {12*period} 0 {12*period+edge} {vdd} {13*period} {vdd} {13*period+edge} 0
++ {14*period} 0 {14*period+edge} {vdd} {15*period} {vdd} {15*period+edge} 0 {16*period} 0) td={pump_warmup} r=0
 rtrack track_source track 100
 rpump pump_source pump 100
 
@@ -53,13 +60,13 @@ xdriversn vdd 0 vref in gaten 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 
 .control
 save v(in) v(track) v(pump) v(gatep) v(gaten) v(bp10_p) v(bn10_n) i(vbp10_p) i(vbp10_n)
 let pump_warmup = 0.5u
-let cycle = 375n
-tran 0.2n 2.375u 0 1n
+let cycle = 1u
+tran 1n 4.625u 0 10n
 
-* the last 50 ns of each tracking phase, where the switch current flows into each bottom plate
+* the last 50 ns before each sampling instant, where the switch current flows into each bottom plate
 let k = 0
 while k lt 5
-  let from = pump_warmup + k * cycle + 100n
+  let from = pump_warmup + k * cycle + 75n
   let to = from + 50n
   let level = -1
   let bottom_p = 0

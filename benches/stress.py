@@ -2,7 +2,9 @@
 """Largest voltage across the transistors of some blocks in a bench run.
 
 Run as a deck's post script in the run folder ($SIGNOFF_DIR). The deck writes its node
-voltages with wrdata to stress.txt; the devices of each named instance are read from
+voltages with wrdata to stress.txt, or with write to a binary rawfile given by --data (a
+deck that saves every node this way needs no list of its blocks' inner nodes); the
+devices of each named instance are read from
 the run's own netlists (run.sp and cells.spice), so every transistor of the block is
 counted and a node that the deck did not save is an error.
 
@@ -55,9 +57,15 @@ def subcircuits(lines):
 
 
 def instance(lines, name):
+    # top level only, since an included netlist can use the same instance name inside a subcircuit
+    depth = 0
     for line in lines:
         words = line.split()
-        if words[0].lower() == name:
+        if words[0].lower() == ".subckt":
+            depth += 1
+        elif words[0].lower() == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0].lower() == name:
             nets = [w.lower() for w in words[1:] if "=" not in w]
             return nets[:-1], nets[-1]
     fail(f"no instance {name} in run.sp")
@@ -92,9 +100,42 @@ def devices(cells, prefix, cell, nets):
     return found
 
 
+def read_raw(path):
+    """An ngspice binary rawfile of one real analysis, as ngspice's write command makes it."""
+    with open(path, "rb") as handle:
+        header = {}
+        names = []
+        while True:
+            line = handle.readline()
+            if not line:
+                fail(f"{path} has no binary data")
+            text = line.decode("ascii", "replace").strip()
+            if text == "Binary:":
+                break
+            if text == "Variables:":
+                for _ in range(int(header.get("no. variables", 0))):
+                    names.append(handle.readline().decode("ascii", "replace").split()[1])
+                continue
+            key, _, value = text.partition(":")
+            header[key.strip().lower()] = value.strip()
+        if "complex" in header.get("flags", "") or not names:
+            fail(f"{path} is not a real analysis")
+        points = int(header.get("no. points", 0))
+        data = np.fromfile(handle, dtype="<f8", count=points * len(names))
+    if data.size != points * len(names):
+        fail(f"{path} holds {data.size} values for {points} points of {len(names)} vectors")
+    return names, data.reshape(points, len(names))
+
+
 def read_waves(path):
     if not path.exists():
         fail(f"{path} is missing")
+    if path.suffix == ".raw":
+        header, data = read_raw(path)
+        if data.shape[0] < 10:
+            fail(f"{path} holds {data.shape[0]} points")
+        names = [re.sub(r"^v\((.*)\)$", r"\1", h.lower()) for h in header]
+        return data[:, 0], {name: data[:, i] for i, name in enumerate(names) if i > 0}
     with open(path) as handle:
         header = handle.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
@@ -139,15 +180,20 @@ def transistors_of(deck, cells, names):
 
 def judge(transistors, time, waves, args):
     later = time >= args.start
+    # a held figure never exceeds the samples that bracket its span, so a pair whose samples
+    # stay below the figure found so far is not resampled
+    judged = np.arange(len(time)) >= np.searchsorted(time, args.start) - 1
+    early = np.arange(len(time)) <= np.searchsorted(time, args.start + args.window)
     worst, peak, startup = (0.0, ""), 0.0, 0.0
     for name, drain, gate, source, _ in transistors:
         for first, second, label in ((gate, source, "gs"), (gate, drain, "gd"), (drain, source, "ds")):
             difference = np.abs(waves[first] - waves[second])
             peak = max(peak, difference[later].max())
-            held = sustained(time, difference, args.window, args.step, start=args.start)
-            if held > worst[0]:
-                worst = (held, f"{name} {label}")
-            if args.start > 0:
+            if difference[judged].max() > worst[0]:
+                held = sustained(time, difference, args.window, args.step, start=args.start)
+                if held > worst[0]:
+                    worst = (held, f"{name} {label}")
+            if args.start > 0 and difference[early].max() > startup:
                 startup = max(startup, sustained(time, difference, args.window, args.step,
                                                  stop=min(time[-1], args.start + args.window)))
     return worst, peak, startup
@@ -171,7 +217,10 @@ def main():
     parser.add_argument("--group", action="append", default=[],
                         help="NAME=INSTANCE,...[@PATTERN]: more devices, printed as NAME_stress_unrounded_v and "
                              "so on; PATTERN keeps only the devices whose path it matches (a regular expression)")
-    parser.add_argument("--data", default="stress.txt")
+    parser.add_argument("--data", default="stress.txt", help="wrdata text, or an ngspice binary rawfile (.raw)")
+    parser.add_argument("--deck", default="run.sp", help="the deck that holds the instances, in the run folder")
+    parser.add_argument("--cells", action="append",
+                        help="netlists that hold the subcircuits, in or beside the run folder (cells.spice if none)")
     parser.add_argument("--window", type=float, default=0.2e-9)
     parser.add_argument("--step", type=float, default=10e-12)
     parser.add_argument("--start", type=float, default=0.0,
@@ -179,8 +228,8 @@ def main():
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = logical_lines(folder / "run.sp")
-    cells = subcircuits(logical_lines(folder / "cells.spice") + deck)
+    deck = logical_lines(folder / args.deck)
+    cells = subcircuits([line for name in args.cells or ["cells.spice"] for line in logical_lines(folder / name)] + deck)
 
     groups = [("", args.instances, "")]
     for entry in args.group:

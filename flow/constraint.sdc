@@ -37,6 +37,12 @@ set_output_delay {*}$outside -min 0.0 [get_ports {hi[*] lo[*] sample_top pump}]
 # sample_in moves on the falling edge and gets the same 3 ns from it
 set_output_delay {*}$outside -clock_fall -max 59.5 [get_ports sample_in]
 set_output_delay {*}$outside -clock_fall -min 0.0 [get_ports sample_in]
+# sample_in also releases the drivers, so hi and lo get the same 3 ns from the falling edge,
+# and each of their paths is timed only from the edge that launches it
+set_output_delay {*}$outside -clock_fall -max 59.5 -add_delay [get_ports {hi[*] lo[*]}]
+set_output_delay {*}$outside -clock_fall -min 0.0 -add_delay [get_ports {hi[*] lo[*]}]
+set_false_path -rise_from [get_clocks clk] -through [get_ports {hi[*] lo[*]}] -fall_to [get_clocks clk]
+set_false_path -fall_from [get_clocks clk] -through [get_ports {hi[*] lo[*]}] -rise_to [get_clocks clk]
 # the code and flags are taken by the digital side on the next rising edge, and its own path
 # is given a fifth of the period
 set_output_delay {*}$outside -max 12.5 [get_ports {data[*] valid ready cal_fault}]

@@ -10,8 +10,9 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RING = dict(nf=1, guard=1, viagt=100, viagb=100)
 
-# name: model, w, l, gate, source, drain, as in spice/latch.spice; the tail switch is drawn as
-# two mirrored halves, so that the tail node is as close to dp as to dn
+# name: model, w, l, gate, source, drain, as in spice/latch.spice; the tail switch and the
+# equalizer are drawn as two mirrored halves, so that the tail node is as close to dp as to dn
+# and lp sees the same equalizer as ln
 DEVICES = {
     "xbn1": (NFET, 0.42, 0.15, "CLK", "VSS", "clkb"),
     "xbp1": (PFET, 0.84, 0.15, "CLK", "VDD", "clkb"),
@@ -29,10 +30,12 @@ DEVICES = {
     "xrdn": (NFET, 0.5, 0.15, "clki", "VSS", "dn"),
     "xrlp": (NFET, 0.5, 0.15, "clki", "VSS", "lp"),
     "xrln": (NFET, 0.5, 0.15, "clki", "VSS", "ln"),
+    "xeqa": (NFET, 0.42, 0.15, "clki", "ln", "lp"),
+    "xeqb": (NFET, 0.42, 0.15, "clki", "lp", "ln"),
     "xon1": (NFET, 0.42, 0.15, "lp", "VSS", "lpb"),
-    "xop1": (PFET, 0.84, 0.15, "lp", "VDD", "lpb"),
+    "xop1": (PFET, 1.68, 0.15, "lp", "VDD", "lpb"),
     "xon2": (NFET, 0.42, 0.15, "ln", "VSS", "lnb"),
-    "xop2": (PFET, 0.84, 0.15, "ln", "VDD", "lnb"),
+    "xop2": (PFET, 1.68, 0.15, "ln", "VDD", "lnb"),
     "xsetq": (PFET, 1.68, 0.15, "lnb", "VDD", "q"),
     "xsetqb": (PFET, 1.68, 0.15, "lpb", "VDD", "qb"),
     "xholdqp": (PFET, 1, 0.15, "qb", "VDD", "q"),
@@ -46,16 +49,17 @@ DEVICES = {
 # rows from the centre line outward; each left device has its mirror image on the right. The
 # output buffer sits outside the left half and the clock buffer outside the right half
 PMOS_HALF = [("xtaila", "xtailb"), ("xinp", "xinn"), ("xcp", "xcn"), ("xop1", "xop2"), ("xsetqb", "xsetq"), ("xholdqbp", "xholdqp")]
-NMOS_HALF = [("xnp", "xnn"), ("xrdp", "xrdn"), ("xrlp", "xrln"), ("xon1", "xon2"), ("xholdqbn", "xholdqn")]
+NMOS_HALF = [("xeqa", "xeqb"), ("xnp", "xnn"), ("xrdp", "xrdn"), ("xrlp", "xrln"), ("xon1", "xon2"), ("xholdqbn", "xholdqn")]
 PMOS_ENDS = (["xcompp"], ["xbp1", "xbp2"])
 NMOS_ENDS = (["xcompn"], ["xbn1", "xbn2"])
 CENTRE_GAP = {"pmos": 0.9, "nmos": 1.5}
 
 # tracks from the top; mirrored nets share one, and lp and ln each have a part on their own
-# side (own) and a part under the other side's gates (cross), joined by a crossing at the centre.
+# side (own) and a part under the other side's gates (cross), joined by a crossing at the centre,
+# with a grounded shield between the two.
 # qb and q are kept at opposite ends with an empty slot (None) beside q, because with q next to
 # qb the extracted comparator kicked q 0.1 V past VDD at tt when qb rose
-TRACK_ORDER = ["qb", "CLK", "clkb", "INP", "tail", "clki", "dp", "own", None, "cross", "lpb", "COMP", None, "q"]
+TRACK_ORDER = ["qb", "CLK", "clkb", "INP", "tail", "clki", "dp", "own", "shield", "cross", "lpb", "COMP", None, "q"]
 SHARED = {"INN": "INP", "dn": "dp", "lnb": "lpb"}
 MIRROR = {"q": "qb", "qb": "q"}
 
@@ -234,6 +238,15 @@ def draw(folder):
         art.paint("m3", low, y - TRACK / 2, high, y + TRACK / 2)
         if net in ("CLK", "COMP", "INP", "INN"):
             art.label(net, "m3", xs[0] - 0.1, y - 0.1, xs[0] + 0.1, y + 0.1)
+
+    # shield, tied to the nmos band at the centre
+    reach = [x for (track, _), xs in spans.items() if track in ("own", "cross") for x in xs]
+    shield = track_y["shield"]
+    art.paint("m3", min(reach) - 0.2, shield - TRACK / 2, max(reach) + 0.2, shield + TRACK / 2)
+    art.via("via2", 0, shield)
+    band = placed[NMOS_HALF[0][0]].ring()[1]
+    art.paint("m2", -STUB / 2, band[1], STUB / 2, shield)
+    art.drop(0, (band[1] + band[3]) / 2)
 
     # one well over the pmos row
     boxes = [placed[name].moved(shape(name).bbox) for name in pmos_x]

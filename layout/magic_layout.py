@@ -156,9 +156,15 @@ class Drawing:
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.lines.append(f"box {x0}um {y0}um {x1}um {y1}um\nlabel {text} FreeSans 0.2um 0 0 0 c {layer}")
 
+    # the path is braced for Tcl, which would otherwise split it at a space and write nothing
     def write(self, gds):
-        self.lines.append(f"select top cell\nport makeall\nsave {self.name}\ngds write {os.path.abspath(gds)}")
-        return run_magic("\n".join(self.lines), self.folder)
+        gds = pathlib.Path(gds).resolve()
+        gds.unlink(missing_ok=True)
+        self.lines.append(f"select top cell\nport makeall\nsave {self.name}\ngds write {{{gds}}}")
+        log = run_magic("\n".join(self.lines), self.folder)
+        if not gds.is_file():
+            raise SystemExit(f"layout: magic wrote no {gds}")
+        return log
 
 
 def output(default):

@@ -66,8 +66,12 @@ module sar_model (
   real settle_time = 0.0;
   real last_time = 0.0;
   real track_time = 0.0;
+  real side_slope [0:1];
+  real side_lag [0:1];
+  real side_decay [0:1];
   real target = 0.0;
   logic top_held = 1'b1;
+  logic decision = 1'b0;
   int  contention = 0;
   int  decisions = 0;
   longint unsigned random_state = 64'h9e3779b97f4a7c15;
@@ -329,14 +333,24 @@ module sar_model (
   // approach through the switch toward the input less its lag behind the input's slope. The
   // input is held between updates, and its slope counts only within one update interval of
   // the last change, so that a held input has none.
-  function automatic real tracked(input int side, input real plate, input real now);
+  function automatic real tracked(input int side, input real plate);
     real slope, lag;
-    slope = now - input_time[side] <= input_interval[side] ? input_slope[side] : 0.0;
-    lag = track_lag(side, input_value[side]);
+    slope = side_slope[side];
+    lag = side_lag[side];
     if (lag <= 0.0)
       return input_value[side];
-    return input_value[side] - lag * slope + (plate - input_value[side] + lag * slope) * $exp(-(now - track_time) / lag);
+    return input_value[side] - lag * slope + (plate - input_value[side] + lag * slope) * side_decay[side];
   endfunction
+
+  // slope, lag and decay of each side, the same for all of its weights
+  task automatic side_terms(input real now);
+    for (int side = 0; side < 2; side++) begin
+      side_slope[side] = now - input_time[side] <= input_interval[side] ? input_slope[side] : 0.0;
+      side_lag[side] = track_lag(side, input_value[side]);
+      if (side_lag[side] > 0.0)
+        side_decay[side] = $exp(-(now - track_time) / side_lag[side]);
+    end
+  endtask
 
   function automatic real settled(input real now);
     if (settle_tau <= 0.0)
@@ -377,6 +391,8 @@ module sar_model (
     was_tracking = top_held;
 
     // bottom plates, the N drivers wired the other way round
+    if (sample_in === 1'b1)
+      side_terms(now);
     for (int i = 0; i < DUMMY; i++) begin
       if (hi[i] === 1'b1 && lo[i] === 1'b1)
         contention++;
@@ -387,12 +403,12 @@ module sar_model (
         bottom[P][i] = 0.0;
         bottom[N][i] = vref;
       end else if (i <= 10 && sample_in === 1'b1) begin
-        bottom[P][i] = tracked(P, bottom[P][i], now);
-        bottom[N][i] = tracked(N, bottom[N][i], now);
+        bottom[P][i] = tracked(P, bottom[P][i]);
+        bottom[N][i] = tracked(N, bottom[N][i]);
       end
     end
-    bottom[P][DUMMY] = sample_in === 1'b1 ? tracked(P, bottom[P][DUMMY], now) : 0.0;
-    bottom[N][DUMMY] = sample_in === 1'b1 ? tracked(N, bottom[N][DUMMY], now) : 0.0;
+    bottom[P][DUMMY] = sample_in === 1'b1 ? tracked(P, bottom[P][DUMMY]) : 0.0;
+    bottom[N][DUMMY] = sample_in === 1'b1 ? tracked(N, bottom[N][DUMMY]) : 0.0;
     advance(now);
 
     // sampling instant: the top-plate charge is frozen, with its kT/C noise
@@ -442,7 +458,11 @@ module sar_model (
     if (noise_on)
       difference += gaussian() * noise_v;
     decisions++;
-    comp <= #1 difference > 0.0;
+    decision = difference > 0.0;
   end
+
+  // latch output, 1 ns after the falling edge that changed the decision
+  always @(decision)
+    #1 comp <= decision;
 
 endmodule

@@ -62,7 +62,7 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
   logic signed [8:0]    delta7, delta8, delta9, delta10;
   logic signed [8:0]    delta7_next, delta8_next, delta9_next, delta10_next;
   logic signed [11:0]   delta_sum, delta_sum_next;
-  logic [12:0]          hi_next, lo_next;
+  logic [12:0]          code_hi, code_lo, hi_next, lo_next;
   logic                 top_next, pump_next, valid_next, ready_next, fault_next;
   logic [9:0]           data_next;
 
@@ -138,8 +138,8 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
     step_next      = step + 4'd1;
     measure_next   = measure;
     wait_next      = wait_count;
-    hi_next        = hi;
-    lo_next        = lo;
+    hi_next        = code_hi;
+    lo_next        = code_lo;
     top_next       = sample_top;
     pump_next      = 1'b0;
     acc_next       = acc;
@@ -225,8 +225,6 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
           if (measure == 3'd7) begin
             mode_next  = CONVERTING;
             ready_next = 1'b1;
-            hi_next    = TRACK_HI;
-            lo_next    = TRACK_LO;
             pump_next  = 1'b0;
           end else begin
             measure_next = measure + 3'd1;
@@ -237,6 +235,11 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
       end
 
       CONVERTING: begin
+        if (step == 4'd0) begin
+          hi_next = TRACK_HI;
+          lo_next = TRACK_LO;
+        end
+
         if (step == 4'd1)
           top_next = 1'b0;
 
@@ -254,8 +257,6 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
         if (step == 4'd15) begin
           data_next  = clamped;
           valid_next = 1'b1;
-          hi_next    = TRACK_HI;
-          lo_next    = TRACK_LO;
           top_next   = 1'b1;
         end
 
@@ -279,8 +280,8 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
       delta9     <= '0;
       delta10    <= '0;
       delta_sum  <= '0;
-      hi         <= 13'h0000;
-      lo         <= 13'h1fff;
+      code_hi    <= 13'h0000;
+      code_lo    <= 13'h1fff;
       sample_top <= 1'b1;
       pump       <= 1'b0;
       data       <= 10'd0;
@@ -299,8 +300,8 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
       delta9     <= delta9_next;
       delta10    <= delta10_next;
       delta_sum  <= delta_sum_next;
-      hi         <= hi_next;
-      lo         <= lo_next;
+      code_hi    <= hi_next;
+      code_lo    <= lo_next;
       sample_top <= top_next;
       pump       <= pump_next;
       data       <= data_next;
@@ -309,12 +310,21 @@ module sar_logic #(parameter int WAIT_CLOCKS = 16) (
       cal_fault  <= fault_next;
     end
 
-  // input switches open on the falling edge of clock 2 and close on the falling edge of clock 0,
-  // half a clock after the drivers float, so an input never meets a driven bottom plate
+  // input switches close on the falling edge of clock 0 and open on the falling edge of clock 2
   always_ff @(negedge clk or negedge run_n)
     if (!run_n)
       sample_in <= 1'b0;
     else
       sample_in <= mode == CONVERTING && step <= 4'd1;
+
+  // The drivers hold the last code through clock 0, while the top plates already sit at VCM,
+  // and sample_in itself releases them, so that the bottom plates float only for the
+  // bootstrap's delay. The registers take the tracking state on the next rising edge, and
+  // sample_in falls onto that same state, so neither edge glitches the outputs. hi and lo are
+  // set in one process, so that a simulator never shows them half updated.
+  always_comb begin
+    hi = (code_hi & ~({13{sample_in}} & ~TRACK_HI)) | ({13{sample_in}} & TRACK_HI);
+    lo = (code_lo & ~({13{sample_in}} & ~TRACK_LO)) | ({13{sample_in}} & TRACK_LO);
+  end
 
 endmodule

@@ -31,13 +31,20 @@ xrdn dn clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xrlp lp clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrln ln clki VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* equalizer
+* shorts lp to ln while they reset, so that the falling output pulls the other one up instead
+* of kicking it below ground through their coupling. Drawn as two mirrored halves of 0.42 um;
+* wider ones did not lower the stress figure (ff runs of benches/comparator.sp, 0.42 to 1.5 um)
+xeq lp clki ln VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * output inverters
 * lp and ln rise together to about 0.8 V before they split (ff run of benches/comparator.sp),
-* so the nmos is kept narrow to hold the threshold above that
+* so the nmos is kept narrow to hold the threshold above that. The pmos is 1.68 um because at
+* 0.84 um that common rise kicked lpb and lnb 30 mV past VDD for 0.2 ns at ff
 xon1 lpb lp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xop1 lpb lp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xop1 lpb lp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04
 xon2 lnb ln VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xop2 lnb ln VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xop2 lnb ln VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.04 ps=4.04
 
 * sr latch
 * the set devices pull q or qb up while lnb or lpb is low, and the weak cross-coupled

@@ -13,10 +13,12 @@
 * binary weights
 * the output stage scales with the series load of each weight (b10 about 2.3 pF at cap high),
 * from about 4.8 kohm um for the pull-up (63 uA/um at |vgs| 1.5 V, pfet_01v8 ss table) and
-* 1.2 kohm um for the pull-down (345 uA/um at vgs 1.62 V, nfet_01v8 ss table), for tau under 5 ns
-xb10 VDD VSS VREF IN GATE HI10 LO10 B10 driver wsw=16 wp=8 wn=2
-xb9 VDD VSS VREF IN GATE HI9 LO9 B9 driver wsw=8 wp=4 wn=1
-xb8 VDD VSS VREF IN GATE HI8 LO8 B8 driver wsw=4 wp=2 wn=0.5
+* 1.45 kohm um for the pull-down, whose gate now rises only to VREF (285 uA/um at vgs 1.5 V
+* against 345 uA/um at 1.62 V, nfet_01v8 ss table), for tau under 5 ns, and under 7 ns for
+* b10 to b7, which need only four. The pull-up's thick gate driver scales with the pull-up
+xb10 VDD VSS VREF IN GATE HI10 LO10 B10 driver wsw=16 wp=8 wn=2.4 wh=4
+xb9 VDD VSS VREF IN GATE HI9 LO9 B9 driver wsw=8 wp=4 wn=1.2 wh=2
+xb8 VDD VSS VREF IN GATE HI8 LO8 B8 driver wsw=4 wp=2 wn=0.6
 * minimum pull-down from b7 down, and minimum pull-up from b4 down
 xb7 VDD VSS VREF IN GATE HI7 LO7 B7 driver wsw=2 wp=1 wn=0.42
 xb6 VDD VSS VREF IN GATE HI6 LO6 B6 driver wsw=1 wp=1 wn=0.42
@@ -33,7 +35,10 @@ xpa VDD VSS VREF IN VSS HI11 LO11 PA driver wsw=0.42 wp=1 wn=0.42
 xpb VDD VSS VREF IN VSS HI12 LO12 PB driver wsw=0.42 wp=1 wn=0.42
 
 * sampling dummy, pulled down only
-xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42
+* sample_n turns its pull-down on about 2.5 ns before the bootstrap opens the input switch, so
+* the pull-down is 4 um long and loses that fight by about ten to one, which leaves the switch
+* 1.84 V from gate to plate at ff. It still settles its one unit in well under a nanosecond
+xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42 lpd=4
 .ends driver_bank
 
 .subckt sar_core VDD VSS VREF IBIAS VIP VIN CLK SAMPLE_IN SAMPLE_TOP PUMP HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 COMP

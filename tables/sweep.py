@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID, ID/W, fT and intrinsic gain tables of the kit's 1.8 V devices.
+"""gm/ID, ID/W, fT and intrinsic gain tables of the kit's 1.8 V devices and its thick-oxide pair.
 
 Writes tables/<device>_<corner>.csv (generated, do not edit by hand) and the decks
 that made them under build/tables/.
@@ -22,6 +22,8 @@ DEVICES = {
     "nfet_01v8_lvt": ("n", [0.15, 0.3, 0.5, 1.0]),
     "pfet_01v8": ("p", [0.15, 0.3, 0.5, 1.0]),
     "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0]),
+    "nfet_g5v0d10v5": ("n", [0.5, 1.0]),
+    "pfet_g5v0d10v5": ("p", [0.5, 1.0]),
 }
 WIDTH = 2.0
 COLUMNS = ["l_um", "vgs", "id_per_um", "gm_id", "ft_ghz", "gm_gds", "vth"]

@@ -9,10 +9,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_adc(env):
+def run_adc(env, root=ROOT):
     # run as a user would, not as a child of make test
     env = {k: v for k, v in env.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES")}
-    result = subprocess.run(["make", "-s", "adc"], cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["make", "-s", "adc"], cwd=root, env=env, capture_output=True, text=True, timeout=60)
     lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
     return result.returncode, lines
 
@@ -66,3 +66,12 @@ def test_pdk_root_without_the_kit(tmp_path):
 def test_missing_tool(tool, tmp_path):
     code, lines = run_adc(without_tool(tool, tmp_path))
     check_one_line(code, lines, ["missing tool", tool])
+
+
+def test_path_with_whitespace(tmp_path):
+    checkout = tmp_path / "two words" / "signet-sar"
+    checkout.mkdir(parents=True)
+    shutil.copy(ROOT / "Makefile", checkout)
+    shutil.copytree(ROOT / "scripts", checkout / "scripts")
+    code, lines = run_adc(dict(os.environ), checkout)
+    check_one_line(code, lines, ["whitespace", "OpenROAD flow", str(checkout)])

@@ -368,7 +368,11 @@ module sar_logic_tb;
         fail(6, $sformatf("pump = %b in conversion clock %0d", pump, conv_clock));
       if (valid !== (conv_clock == 0 && !first_conversion))
         fail(current_case, $sformatf("valid = %b in conversion clock %0d", valid, conv_clock));
-      if (conv_clock <= 2) begin
+      if (conv_clock == 0) begin
+        if (hi !== {last_hi[12:1], !last_comp} || lo !== ~hi)
+          fail(current_case, $sformatf("hi = %h lo = %h in conversion clock 0, expected the last code %h",
+                                       hi, lo, {last_hi[12:1], !last_comp}));
+      end else if (conv_clock <= 2) begin
         if (hi !== 13'h0800 || lo !== 13'h1000)
           fail(current_case, $sformatf("hi = %h lo = %h while tracking, clock %0d", hi, lo, conv_clock));
       end else if (|(hi & lo) !== 1'b0 || &(hi | lo) !== 1'b1) begin
@@ -377,11 +381,19 @@ module sar_logic_tb;
     end
   end
 
+  // the drivers take the tracking state with sample_in and keep it past its falling edge
   always @(negedge clk) begin
     #1;
     if (rst_n === 1'b1 && conv_clock >= 0 && sample_in !== (conv_clock <= 1))
       fail(6, $sformatf("sample_in = %b after the falling edge of conversion clock %0d", sample_in, conv_clock));
+    if (rst_n === 1'b1 && conv_clock >= 0 && conv_clock <= 2 && (hi !== 13'h0800 || lo !== 13'h1000))
+      fail(current_case, $sformatf("hi = %h lo = %h after the falling edge of conversion clock %0d", hi, lo, conv_clock));
   end
+
+  // drivers and input switches move together at the track edge
+  always @(posedge sample_in)
+    #0.001 if (rst_n === 1'b1 && (hi !== 13'h0800 || lo !== 13'h1000))
+      fail(current_case, $sformatf("hi = %h lo = %h as sample_in rises", hi, lo));
 
   // the bootstrap pump must rest while the input switches are on
   always @(pump)

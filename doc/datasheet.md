@@ -60,7 +60,8 @@ previous code rises (clock 0).
 
 | Event | Clock edge |
 |---|---|
-| input switches close (tracking) | falling edge of clock 0 |
+| top-plate switches close, drivers hold the last code | rising edge of clock 0 |
+| input switches close (tracking), drivers release the sampling weights | falling edge of clock 0 |
 | sampling instant, top-plate switches open | rising edge of clock 2 |
 | input switches open | falling edge of clock 2 |
 | b10 to b7, pair A and pair B, b6 to b0 decided | falling edges of clocks 3 to 15 |
@@ -95,7 +96,7 @@ sequencer's testbench), and the release starts a new calibration.
 | Differential full scale | ±VREF |
 | Input common mode | 0.75 V ± 0.1 V |
 | Sampling capacitance, each side | 2048 units of cap_mim_m3_1: 5.81 pF at tt, 7.44 pF at ss, 4.42 pF at ff (extracted array) |
-| Tracking time | 2 clocks (125 ns), through a bootstrapped switch of about 50 Ω for b10 |
+| Tracking time | 1.5 clocks (93.75 ns), from the falling edge of clock 0 to the rising edge of clock 2, through a bootstrapped switch of about 50 Ω for b10 |
 | Input network | each pin driven from a resistive source of 500 Ω with no capacitor of its own, into a 1.8 pF cap_mim_m3_1 (30 µm × 30 µm) from the pin to VSS inside the IP |
 | VREF input current | 55 µA mean at tt, 1 MS/s (55 pC a conversion), of which the VCM divider takes 37.5 µA |
 | VREF decoupling inside the IP | about 94 pF of MOS capacitance with 20 pF of MIM above it, plus 200 fF of wiring |

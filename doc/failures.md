@@ -84,6 +84,18 @@ was unknown. The monitors now start at the first reset.
 that negative saturation and the reset of sample_in were not tested. The bench gained an
 eps_7 = -70 case and a reset during tracking.
 
+**Bottom plates floating for half a clock at the track edge.** The sequencer released every
+sampling weight on the rising edge of clock 0, which also closed the top-plate switches,
+while sample_in rose only on the falling edge. For 31 ns the bottom plates floated while
+the top plates stepped to VCM, so a plate at ground was pulled below it. The drivers now
+hold the last code through clock 0 and are released by sample_in itself, and their
+registers take the tracking state one clock later.
+
+**Release path timed from the wrong edge.** Once sample_in gated hi and lo, the flow timed
+that path against the rising-edge output budget and missed setup by 30.3 ns. hi and lo get
+the same 3 ns from the falling edge as sample_in, and each path is timed only from the edge
+that launches it.
+
 ## Sampling front end
 
 **VREF decoupling of 10 pF instead of 100 pF.** The gate-oxide capacitors were written in
@@ -263,6 +275,21 @@ switch is measured with the b10 bottom plate held 5 mV below the input, which dr
 100 uA. Through the 500 ohm source of the other benches that put the lowest level at
 -0.1 V. The tracking deck keeps an ideal input source, with the reason in the deck.
 
+**Front-end benches on their own edges.** The bootstrap bench raised TRACK on the rising
+edge together with the drivers' release and ran its pump on clocks 3 to 13, and its copy
+that started at VDD converted while VCM was still settling. The power-up bench closed the
+top-plate switches on clock 15. Every front-end bench now follows the sequencer, the
+bootstrap bench starts with the clocks of calibration, and tests/test_bench_edges.py
+compares each bench's control edges with a run of the RTL.
+
+**Model block runs that cost more than the model.** A model run took about 95 CPU seconds,
+of which the comparator offset search took 18, the settling deck 28 and the Verilator build
+20. The model is built once by make, the offset comes from a secant estimate of the latch's
+imbalance with a short binary search inside its bracket, the settling time constant from
+one b10 step, and the noise and offset decks decide on a clock edge at 15 ns instead of
+50 ns, where the figures were the same at tt. The offset estimate alone was 0.64 mV off the
+decision threshold at ff with mismatch, so the binary search is kept.
+
 ## Real-number model and flow
 
 **The model broke the sequencer testbench's exact words.** With units of 2.65 fF the
@@ -320,6 +347,30 @@ in thick-oxide pull-ups.
 through one 500 ohm resistor a side, so each saw the other's kicks. Each side of each copy
 now has its own source, and each input pin a 1.8 pF pin capacitor as in sar_core.
 
+**The power-up bench judged the bootstraps alone.** Its drivers, VCM, preamplifier, bias and
+VREF decoupling were on no stress row, and a source stood in for the sample_n inverter.
+The deck now holds the inverter, saves every node to a rawfile and judges each block as a
+group of its own.
+
+**The driver output devices held 2.03 to 2.11 V at ff.** In the whole converter every DAC
+step of calibration and conversion kicks a plate that its pull-down holds at ground to
+-0.07 to -0.13 V for about a nanosecond. With gates at VDD, both the pull-up that is off
+and the pull-down that is on then hold more than 1.98 V from gate to drain, and no
+pull-down keeps a plate at exactly ground through another weight's step. Both gates now
+swing between ground and VREF, and the output devices hold at most 1.92 V (ss, a plate
+above VREF at the track edge).
+
+**The drivers' 1.8 V gate buffers sat up to 6 mV over 1.98 V at ff.** Each buffer ran from
+VDD, so with its input at VDD and its output at ground it held the whole supply, and a kick
+through the pull-up's gate or the ringing of a node held at a rail took it over. HI and LO
+now enter through thick-oxide inverters on VREF, and the one 1.8 V buffer left runs from
+VREF.
+
+**The dummy's input switch held 2.21 V at the hold edge.** sample_n turns the dummy's
+pull-down on as sample_in falls, about 2.5 ns before the bootstrap opens the input switch,
+and a 0.42/0.15 um pull-down dragged the dummy plate to 0.9 V under a gate at IN + 1.67 V.
+A 0.42/4 um pull-down loses that fight and leaves 1.84 V at ff.
+
 ## Leaner comparator and its layout
 
 **A 32 um input pair raised the noise at ff.** At a third of the former tail current the
@@ -374,6 +425,36 @@ comparator_stress, which stands on signoff/pending.
 2 mV of systematic offset and does not resolve 1 mV at tt and ff. Its own row drives it
 with 5 mV, which is 1 mV at the comparator input times the preamplifier's least gain of 5.
 
+**An equalizer alone left the latch at 2.012 V at ff.** An nmos of 0.84 um between lp and
+ln, gated by clki and drawn as two mirrored halves, pulls the low output up at the reset
+edge, and the dip that held xop2 at 2.029 V is gone. The worst device is then xon2, whose
+drain lnb is kicked 32 mV above VDD while lp and ln rise together at the start of
+evaluation (extracted comparator, ff). The equalizer adds about 0.9 fF from lp to ln and
+from clki to each output, and the decision at ff takes 1.45 ns instead of 1.34 ns. It is
+kept.
+
+**A grounded shield between lp and ln left 2.022 V at ff.** A VSS track in metal 3 between
+the own and cross parts of lp and ln cut their drawn coupling from 3.3 to 2.4 fF. The rest
+lies in the stubs and the crossover, and the reset edge still took ln below ground against
+xop2. It is kept beside the equalizer, and the two together read 2.014 V.
+
+**Thick-oxide output inverters moved the fault to the set devices.** The inverters were
+drawn as g5v0d10v5 devices (nmos 0.42/0.5 um, pmos 4/0.5 um, the pull-up of the former
+0.84 um thin pmos), each pmos in a well of its own, because a shared well takes the
+thick-oxide marker over the whole row and fails DRC and LVS. The inverters then held
+2.055 V against their 5 V rating, but the weaker pull-up let lpb rise further past VDD and
+the thin set device xsetqb held 2.024 V from gate to drain. The decision at ff slowed from
+1.34 to 1.81 ns. The inverters stay thin.
+
+**The latch still holds 2.007 V at ff.** The latch keeps the equalizer, the shield and an
+output-inverter pmos of 1.68 um, which halves the rise of lpb and lnb at the start of
+evaluation. The worst device is xop2 again, now at the falling clock edge, where clki
+kicks the floating lp and ln to -0.12 V through the reset switches and the equalizer
+before the tail lifts them. Reset switches of 0.42 um for lp and ln gave 2.008 V. In the
+same run 24 of the latch's 30 devices exceed 1.98 V between some pair of terminals, by 0.1
+to 27 mV, because at ff the supply is 1.98 V itself and any node that passes a rail for
+0.2 ns puts a device over the limit.
+
 ## Calibration words and model agreement
 
 **Half-code words made the model's DNL worse.** Keeping the error words in half raw codes
@@ -418,7 +499,7 @@ figure is converted to a plain float before it is printed.
 process group of its own, so a kill of signoff's group missed the ngspice runs, and the
 progress follower, a background job of a script, ignores SIGINT. The run is started in a
 session of its own, an interrupt ends every process of that session, and the follower is
-ended by name.
+ended by its process id.
 
 **The set-up tests failed under make test.** A nested `make adc` inherits MAKEFLAGS and
 MAKELEVEL and prints `make[1]:` lines, which the tests did not expect. The tests clear

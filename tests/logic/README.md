@@ -28,7 +28,8 @@ A conversion takes 16 clocks, numbered at rising edges. The drivers move on risi
 
 | Clock | Drivers and switches |
 |---|---|
-| 0, 1 | track, pair A at VREF and pair B at ground, sample_top = 1 |
+| 0 | sample_top rises, the drivers hold the last code until sample_in rises on the falling edge |
+| 1 | track, pair A at VREF and pair B at ground, sample_top = 1 |
 | 2 | sample_top falls on the rising edge and sample_in on the falling edge |
 | 3 to 6 | b10 to b7 tried, each decided on the next edge |
 | 7 | pair A tried, which is the tracking state of the pair |
@@ -36,13 +37,15 @@ A conversion takes 16 clocks, numbered at rising edges. The drivers move on risi
 | 9 to 15 | b6 to b0 tried |
 | 0 of the next | b0 decided, data registered, valid high for this clock |
 
-sample_in rises on the falling edge of clock 0, half a clock after the drivers float, so an input switch never closes onto a driven bottom plate. It tracks for two clocks. pump is high in clocks 4, 6, 8, 10, 12 and 14 and low otherwise, so it never moves while sample_in is high.
+The top-plate switches close on the rising edge of clock 0 while the drivers still hold the last code, so the top plates settle to VCM against driven bottom plates. sample_in rises on the falling edge of clock 0 and releases the drivers itself: every bit of hi and lo whose tracking value is 0 is gated by an AND with !sample_in, and every bit whose tracking value is 1 by an OR with sample_in. The bottom plates therefore float only for the bootstrap's delay, and an input switch never closes onto a driven bottom plate. The registers behind hi and lo take the tracking state on the rising edge of clock 1 and keep it until clock 3, so that neither edge of sample_in glitches the outputs. Closing the input switches before the top-plate switches would move each floating top plate by the input's change since the last sample, past both rails.
+
+pump is high in clocks 4, 6, 8, 10, 12 and 14 and low otherwise, so it never moves while sample_in is high.
 
 The raw code is R = Σ b_i 2^i + 64 (p_A + p_B − 1), from −64 to 2111. The words are added as b10 to b7 are decided, so the corrected sum D = R + Σ b_k δ_k (k = 7 to 10) is complete when b0 is taken. The output is data = clamp(floor((D + 1) / 2), 0, 1023).
 
 ## Calibration
 
-Calibration starts on the second clock after reset release and waits WAIT_CLOCKS clocks with the top plates at VCM and the drivers in state A of the first measurement. Eight measurements of 12 clocks follow in the order b7 forward, b7 reverse, b8 forward and so on to b10 reverse. sample_in stays low throughout, and pump toggles on every clock except the last one of calibration, where it is low. ready rises on the edge that takes the last b0, which is also clock 0 of the first conversion, so calibration ends 2 + WAIT_CLOCKS + 96 clocks after reset release (114 at the default).
+Calibration starts on the second clock after reset release and waits WAIT_CLOCKS clocks with the top plates at VCM and the drivers in state A of the first measurement. Eight measurements of 12 clocks follow in the order b7 forward, b7 reverse, b8 forward and so on to b10 reverse. sample_in stays low throughout, and pump toggles on every clock except the last one of calibration, where it is low. ready rises on the edge that takes the last b0, which is also clock 0 of the first conversion, so calibration ends 2 + WAIT_CLOCKS + 96 clocks after reset release (114 at the default). The drivers hold the last measurement's code through that clock, as they hold a conversion's.
 
 | Measurement clock | Drivers |
 |---|---|
@@ -88,7 +91,7 @@ Two more sequencers, with WAIT_CLOCKS = 0 and 22, run beside the main one on ide
 | 7 reset | reset in conversion clock 8, during tracking and in the b9 forward measurement gives the reset values within 1 ns, and the recalibration gives the right words and codes |
 | 8 power-up | with every register unknown, outputs are known after two clocks of reset and from release on |
 
-Every case also checks the output waveform of each conversion and calibration clock (sample_top, sample_in, pump, valid, the tracking state and no floating or overlapping driver). A failing check prints one line naming its case, and the run ends with `cases`, `failures` and `unknown_outputs`.
+Every case also checks the output waveform of each conversion and calibration clock (sample_top, sample_in, pump, valid, the last code held in clock 0, the tracking state from the rise of sample_in to clock 3 and no floating or overlapping driver). A failing check prints one line naming its case, and the run ends with `cases`, `failures` and `unknown_outputs`.
 
 `make -s logic-bench` builds the testbench from source into build/logic and runs it through tests/logic/run.sh. It fails when compilation or simulation fails or the summary is missing. `make -s logic-synth` runs generic Yosys synthesis, fails on any latch or check problem and prints the cell count.
 
@@ -97,4 +100,4 @@ Every case also checks the output waveform of each conversion and calibration cl
 | Run | Result |
 |---|---|
 | `make -s logic-bench` | cases = 8, failures = 0, unknown_outputs = 0 |
-| `make -s logic-synth` | cells = 1069 generic cells |
+| `make -s logic-synth` | cells = 1122 generic cells |
