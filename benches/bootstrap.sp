@@ -151,6 +151,32 @@ let tau0 = 30 / ln(abs(early0) / abs(late0))
 let tau1 = 30 / ln(abs(early1) / abs(late1))
 let input_tau_ns = (tau0 gt tau1) * tau0 + (tau0 le tau1) * tau1
 
+* release of the b10 drivers against the closing of the input switches at the last track edge,
+* where the P plate is held at ground against 1.5 V at its pin and the N plate at VREF against
+* 0 V. A driver is off once its gate is within 0.5 V of its source, and a switch is on once its
+* gate is 0.5 V above the lower of its terminals
+let edge_at = last + 0.5 * period
+let edge_to = edge_at + 20n
+foreach index 0 1
+  let released_p = 1
+  let released_n = 1
+  let closed_p = -1
+  let closed_n = -1
+  let off_level = v(vref)[0] - 0.5
+  let switch_p = v(xs{$index}.gatep) - ((v(ip{$index}) lt v(xs{$index}.bp10)) * v(ip{$index}) + (v(ip{$index}) ge v(xs{$index}.bp10)) * v(xs{$index}.bp10))
+  let switch_n = v(xs{$index}.gaten) - ((v(in{$index}) lt v(xs{$index}.bn10)) * v(in{$index}) + (v(in{$index}) ge v(xs{$index}.bn10)) * v(xs{$index}.bn10))
+  meas tran released_p when v(xs{$index}.xdriversp.xb10.lo_d)=0.5 fall=1 from=$&edge_at to=$&edge_to
+  meas tran released_n when v(xs{$index}.xdriversn.xb10.hi_b)=$&off_level rise=1 from=$&edge_at to=$&edge_to
+  meas tran closed_p when switch_p=0.5 rise=1 from=$&edge_at to=$&edge_to
+  meas tran closed_n when switch_n=0.5 rise=1 from=$&edge_at to=$&edge_to
+  let lead_p = 1e9 * (closed_p - released_p)
+  let lead_n = 1e9 * (closed_n - released_n)
+  echo "release_lead_xs{$index}_ns $&lead_p $&lead_n"
+  let lead_{$index} = (lead_p lt lead_n) * lead_p + (lead_p ge lead_n) * lead_n
+end
+let release_lead_ns = (lead_0 lt lead_1) * lead_0 + (lead_0 ge lead_1) * lead_1
+echo "release_lead_ns = $&release_lead_ns"
+
 let vgs_track_v = (vgs_start0 lt vgs_start1) * vgs_start0 + (vgs_start0 ge vgs_start1) * vgs_start1
 let settle_error_mv = (abs(open_error0) gt abs(open_error1)) * abs(open_error0) + (abs(open_error0) le abs(open_error1)) * abs(open_error1)
 let sample_error_mv = (abs(sample_error0) gt abs(sample_error1)) * abs(sample_error0) + (abs(sample_error0) le abs(sample_error1)) * abs(sample_error1)

@@ -13,8 +13,8 @@ xbootp vdd 0 track pump ip gatep bootstrap
 xbootn vdd 0 track pump in gaten bootstrap
 
 * dummy pull-down while the inputs are not tracked, as in sar_core
-xsample_n_p sample_n track vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsample_n_n sample_n track 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_n_p sample_n track vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_n_n sample_n track 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pin capacitors as in sar_core
 xcinp ip 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30

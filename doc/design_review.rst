@@ -281,6 +281,43 @@ devices and small circuits built from the change's description.
      - noted
      - The comment names its corner.
      - Bootstrap bench at ss (tracking gate drive 1.41 V).
+   * - Drivers, latch and track edge. The latch as changed (an equalizer between lp and
+       ln gated by clki, a grounded shield and 1.68 um output-inverter pmos) still holds
+       2.0071 V at ff by its own figure. The equalizer adds its own clock feedthrough onto
+       lp and ln at the falling clki edge, which is where they are kicked to -0.12 V.
+     - serious
+     - The change lowers the figure from 2.0290 V and lands, and comparator_stress stays on
+       signoff/pending. Dropping the equalizer and delaying the release of the lp and ln
+       reset switches until the tail is on, so that the tail lifts them, is the next remedy
+       and has not been tried.
+     - Row comparator_stress at every corner, on signoff/pending.
+   * - The change did not say which supply sample_n runs on. A 1.8 V inverter on VDD holds
+       the whole 1.98 V at ff, and a gate at VDD on the dummy's weak pull-down would hold
+       2.0 to 2.03 V when the top plate steps to -0.065 V (a rebuild at ff, 105 C, with top
+       plate time constants of 0.5 to 2 ns).
+     - serious
+     - The dummy's pull-down gate comes from the driver's thick LO inverter on VREF, like
+       every other pull-down. sample_n is now a thick-oxide inverter, since the 1.8 V one
+       held 1.98135 V at ff over the power-up.
+     - Rows driver_stress (the dummy driver is one of the 14 a side) and
+       bootstrap_powerup_sample_n_thick_stress at every corner.
+   * - The plan's budget still gives tau under 5 ns for every weight, while the change
+       accepts 6.77 ns for b7. At 28 ns that leaves about 2 raw codes, which the pair
+       absorbs in conversion and in calibration.
+     - noted
+     - The driver bank states tau under 7 ns for b10 to b7 (4 tau in 28 ns) and under 5 ns
+       for the pair and b6 to b0.
+     - Row dac_settling at every corner.
+   * - Comparator noise at ss, 105 C was not given for the changed latch.
+     - minor
+     - It reads 0.147 mV on the extracted comparator.
+     - Row comparator_noise.
+   * - The output constraint of 3 ns does not show that the drivers release before the
+       bootstraps close the input switches, which takes about 0.5 ns at ff.
+     - noted
+     - The bootstrap bench measures the order at the track edge for b10, whose pull-down is
+       the largest.
+     - Row release_lead at every corner.
 
 Review of the built converter
 -----------------------------
@@ -303,8 +340,8 @@ gives the finding, its severity, what was done, and the run that covers it.
      - serious
      - Every stress row reads stress_unrounded_v, printed at full precision. The
        comparator's row then misses and stands on signoff/pending.
-     - Rows comparator_stress, bootstrap_stress, bootstrap_powerup_stress,
-       bootstrap_stress_fast_cold and driver_stress at every corner.
+     - Rows comparator_stress, bootstrap_stress, bootstrap_powerup_stress and driver_stress
+       at every corner, and bootstrap_stress_fast_cold at ff, -40 C.
    * - M2. The bootstrap sat at its device limit at ff, the bench's shared source decided
        the verdict, and the driver pull-ups were not counted.
      - serious
@@ -313,7 +350,8 @@ gives the finding, its severity, what was done, and the run that covers it.
        pin carries a 1.8 pF capacitor inside the IP, and the drivers have a stress figure
        of their own.
      - Rows bootstrap_stress, bootstrap_powerup_stress and their thick-oxide rows at every
-       corner and at the crossings; row driver_stress, on signoff/pending.
+       corner and at the crossings; row driver_stress, now taken from the whole-converter
+       runs (N1 below).
    * - M3. The model's 20 seeds exercise almost no capacitor error, and model_agreement
        cannot fail on the words.
      - serious
@@ -343,7 +381,7 @@ gives the finding, its severity, what was done, and the run that covers it.
    * - M6. The pending list lost cdac_area and cdac_coupling and misnamed a cause.
      - serious
      - Both rows are back with their figures, and the cause of model_dnl_tight names the
-       b9 and b10 words.
+       b9 word at code 768.
      - signoff/pending as CI prints it.
    * - M7. Install and error paths fail as a user meets them.
      - serious
@@ -361,3 +399,94 @@ gives the finding, its severity, what was done, and the run that covers it.
        against 71.7 uW), which brings the total at tt from 394.8 to 354.6 uW. Clock gating
        of the calibration registers and a leaner VCM divider are not done.
      - Row power.
+
+Review of the stress work and the drawn comparator
+--------------------------------------------------
+
+The landing with the thick-oxide bootstrap, the leaner drawn comparator and the model at
+the reference mismatch was reviewed from its netlists, benches, sequencer and documents,
+with a clean-clone run of CI, a clone in a path with a space and the sequencer's edges
+against the front-end benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1. The front-end benches did not run the converter's sequence. The bootstrap bench
+       raised TRACK with the drivers' release, ran its pump on clocks 3 to 13 and converted
+       from VDD while VCM settled, and a whole converter at ff showed the DAC steps kicking
+       held plates to -0.09 V against pull-ups at VDD (2.07 V).
+     - serious
+     - The drivers hold the last code until sample_in rises and are released by it. Every
+       front-end bench takes the sequencer's edges, and the bootstrap bench starts with the
+       clocks of calibration. The driver gates swing between ground and VREF through
+       thick-oxide inverters (reviewed above), and the driver stress is taken from the
+       whole-converter runs.
+     - tests/test_bench_edges.py (each bench's control edges against an Icarus run of the
+       sequencer, within a quarter of a half clock); rows driver_stress,
+       driver_thick_stress and release_lead at every corner, both start states for the
+       first two.
+   * - N2. Closing the input switches before the top-plate switches moves each top plate
+       by a times the input's change, past both rails.
+     - serious
+     - The top-plate switches close on the rising edge of clock 0 and the input switches
+       half a clock later, with the drivers holding the plates until then.
+     - The sequencer's testbench (clock 0 holds the last code, tracking from the rise of
+       sample_in), the edge test, and the stress rows of the preamplifier and VCM over the
+       power-up.
+   * - N3. The input tracks for 1.5 clocks, so the whole input network needs tau under
+       10 ns, not 15 ns.
+     - serious
+     - The datasheet states the input network and its limit. The bootstrap bench measures
+       the network's time constant from the decay of the tracking error: 7.09 ns at ss
+       with the array at cap high, 5.32 ns at tt and 4.92 ns at ff.
+     - The conversion rows, which sample full-scale steps at every corner; the bootstrap
+       bench's input_tau_ns.
+   * - N4. The stress rows left out the drivers, VCM, preamplifier, bias and sample_n
+       inverter of the power-up bench, and the first conversion of the bootstrap bench.
+     - serious
+     - The power-up bench judges every device of its deck in groups named by block, and
+       the bootstrap bench judges from the first conversion after calibration on. The
+       sample_n inverter, which held 1.98135 V at ff, is thick oxide.
+     - Rows bootstrap_powerup_driver_stress, _vcm_stress, _preamp_stress, _bias_stress,
+       _decap_stress and _sample_n_thick_stress at every corner.
+   * - N5. comparator_stress was called out of reach without the remedies that the drawn
+       latch allows.
+     - serious
+     - An equalizer between lp and ln, a grounded shield between their wires and
+       thick-oxide output inverters were each drawn and run at ff (2.0122, 2.0224 and
+       2.0237 V). The latch keeps the equalizer and the shield with wider output-inverter
+       pmos (2.0071 V). The row stays on signoff/pending with what was tried.
+     - Row comparator_stress at every corner, on signoff/pending; the attempts in the
+       design failures.
+   * - N6. The sign-off took 3210 s on 8 cores, about 300 CPU minutes.
+     - serious
+     - The model is built once by make, its block runs simulate only what each parameter
+       needs, the model run itself is faster, the planted model fault is aimed at a
+       calibration-only model run, and .ci/run prints the wall and CPU time of each
+       configuration. The measured times are in the README.
+     - .ci/run's printed times on a clean clone.
+   * - N7. A checkout path with a space failed late with a false message.
+     - minor
+     - The layout scripts brace their paths for Magic and stop when no GDS was written.
+       The set-up check stops with one line on a checkout path that holds whitespace,
+       because the stock OpenROAD flow cannot take it.
+     - tests/test_setup_errors.py (a checkout under a folder whose name holds a space).
+   * - N8. Power-down held at reset release would calibrate on a stopped latch.
+     - serious
+     - Belongs to the power-down input, which is not built yet. The sequencer must wait
+       while PD is high and ignore CAL then.
+     - None yet.
+   * - N9. Smaller faults of the documents.
+     - minor
+     - The M1, M2 and M6 rows name the corners and figures of signoff/pending, the
+       README names the source of each figure (the array, preamplifier and latch
+       extracted, the other blocks schematic), and the design failures say that the
+       progress follower is ended by its process id. The crossings are rerun, the
+       power-up bench among them. AVG_VALID and AVG_DATA belong to the averaging output,
+       which is not built yet.
+     - The documents read against signoff/pending; doc/crossings.md.

@@ -11,17 +11,28 @@
 * Thick drive at ss, |vgs| 1.62 V and |vds| 0.81 V (dc sweep of the kit models): nfet 62 uA/um,
 * pfet 15 uA/um, against 320 and 81 uA/um for nfet_01v8 and pfet_01v8.
 
+* track delay
+* the drivers are released by the same edge of sample_in, through a thick inverter and a
+* 1.8 V one, and must let go of the bottom plates before the switch closes, so every use of
+* TRACK waits for this pair. The first stage's minimum nmos discharges about 60 fF, so the
+* track edge waits 1.3 ns at ff to 4 ns at ss, and the hold edge 1 to 3.3 ns
+xtrack_ap track_a TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrack_an track_a TRACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrack_ac track_a VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xtrack_ip track_i track_a VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrack_in track_i track_a VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * control buffers
 * thick pull-ups three to four times their pull-downs for the pfet's lower drive; track_b
 * drives mn12 and the next stage, track_d the rc below
-xtrack_np track_b TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xtrack_nn track_b TRACK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtrack_np track_b track_i VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrack_nn track_b track_i VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtrack_pp track_d track_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrack_pn track_d track_b VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * delay of track_e
 * mn5 holds the bottom of c3 at ground until the boost has settled, so the charge that c3
-* hands to GATE comes from VSS rather than from IN. track_e falls about 2 ns after TRACK at ff
+* hands to GATE comes from VSS rather than from IN. track_e falls about 2 ns after track_i at ff
 * and 4 ns at ss, against a boost that settles in 0.75 and 1.7 ns
 xtrack_r track_d track_s VSS sky130_fd_pr__res_high_po w=0.35 l=24
 xtrack_c track_s VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -61,7 +72,7 @@ xc3 top bottom sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * what mp1 sources (62 against 15 uA/um), so bottom stays near ground under that current
 xmn5 bottom track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * mp2 lifts lift and mp1's 20 um gate to VDD at the hold edge, well before track_e pulls bottom down
-xmp2 lift TRACK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2 lift track_i VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mn12 and mn6 in series conduct only while both track_b and track_e are high, so GATE is
 * released first at the track edge and pulled down last at the hold edge. mn12 holds GATE's
 * 3.1 V itself, so no follower protects it. The pair discharges GATE in about 3 ns at ss
@@ -69,13 +80,12 @@ xmn12 GATE track_b tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.
 xmn6 tail track_e VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * track: c3 between IN and GATE
-* mp2 and mn4 take TRACK itself, two inverter delays ahead of track_d, so the switch closes
-* within about 0.5 ns at ff. The drivers float the bottom plates at the track edge, and they
-* drift below ground until the switch closes.
+* mp2 and mn4 take track_i, two inverter delays ahead of track_d, so the switch closes within
+* about 0.5 ns of track_i at ff.
 * mn3 is minimum, since it only holds lift once mn4 has pulled it down. It holds lift to
 * bottom rather than to IN, because the input switches' charge pulls IN below ground at the
 * hold edge while lift sits at VDD
-xmn4 lift TRACK bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4 lift track_i bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmn3 lift GATE bottom VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * mp1 20 um at |vgs| 1.3 V is about 2.7 kohm at ss, -40 C, and the boost settles in about
 * 1.7 ns at ss (benches/bootstrap.sp)

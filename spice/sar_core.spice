@@ -58,9 +58,11 @@ xdriversp VDD VSS VREF VIP gatep HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI
 xdriversn VDD VSS VREF VIN gaten LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 sample_n bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnpa bnpb bnd driver_bank
 
 * dummy pull-down while the inputs are not tracked
-* minimum inverter, its load is two 0.42 um driver inputs
-xsample_n_p sample_n SAMPLE_IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsample_n_n sample_n SAMPLE_IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* thick oxide, because a 1.8 V inverter on VDD holds the whole 1.98 V at ff and the bootstraps
+* kick sample_in a millivolt past VDD at each track edge. Its load is the thick LO inverters of
+* the two dummy drivers, and the slower edge only delays the dummy's pull-down
+xsample_n_p sample_n SAMPLE_IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsample_n_n sample_n SAMPLE_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * arrays
 xcdacp topp bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bppa bppb bpd VSS cdac

@@ -128,7 +128,7 @@ class Deck:
         gates = {}
         for line in lines:
             terminals = [w.lower() for w in line.split()[1:] if "=" not in w]
-            match = re.fullmatch(r"sky130_fd_pr__([np])fet_01v8\w*", terminals[-1]) if terminals else None
+            match = re.fullmatch(r"sky130_fd_pr__([np])fet_(?:01v8\w*|g5v0d10v5)", terminals[-1]) if terminals else None
             if match and terminals[0] == net:
                 gates[match.group(1)] = terminals[1]
         if len(gates) == 2 and gates["n"] == gates["p"]:

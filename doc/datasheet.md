@@ -53,6 +53,23 @@ than those loads and their lines.
 | READY | sar_logic | out | end of calibration, held until reset |
 | CAL_FAULT | sar_logic | out | a calibration measurement reached its range or a word saturated, held until reset |
 
+## Absolute maximum ratings
+
+| Parameter | Limit |
+|---|---|
+| VDD | 1.98 V |
+| VREF | 1.5 V nominal, never above VDD |
+| VIP, VIN | 0 V to VREF |
+| Junction temperature | -40 to 105 C |
+
+Inside the IP every 1.8 V device is held within 1.98 V between gate and source, gate and
+drain, and drain and source, judged on the largest voltage held for 0.2 ns or more and
+unrounded, at every corner, over a power-up and over every conversion from the first. The
+bulk is not counted while the channel is inverted. Devices that must hold a whole supply
+against a node that can pass a rail are thick oxide (g5v0d10v5) and are held within their
+5 V rating. These limits are the stress rows of the sign-off, and the comparator's row
+stands unmet on signoff/pending.
+
 ## Timing
 
 One conversion takes 16 clocks, counted from the rising edge on which VALID of the
@@ -109,14 +126,18 @@ ground until the switch's gate has risen, so the boost charge is drawn from VSS 
 input switch of b10. With 1.5 V at the input this pulls the pin down to about 0.40 V at ff
 and 0.83 V at ss for a few nanoseconds (schematic runs of the bootstrap bench) and draws
 up to 5.2 pC more from the source in each conversion. The pin is back within 2 mV about
-50 ns after the track edge and within a few microvolts at the sampling instant, 125 ns
+50 ns after the track edge and within a few microvolts at the sampling instant, 93.75 ns
 after it. A source with a filter capacitor of its own would keep part of that charge error
 at the sampling instant, and nonlinearly in the input, so the source must be resistive.
 
-With a source impedance R, each side settles through R and the sampling capacitance in
-the two tracking clocks, so R up to about 2 kΩ keeps the settling error of a full-scale
-step under a quarter LSB at ss. This is an estimate from the time constant, not a
-simulated figure. The input draws a charge of the sampling capacitance times the change
+The whole input network of each side, source, pin capacitor, switch and array, must settle
+a full-scale step to a quarter of a raw code (0.18 mV a side) in the 93.75 ns of tracking,
+which is about 8.7 time constants, so its time constant must be 10 ns or less. With the
+500 Ω source of the benches it is 7.09 ns at ss with the array at cap high, 5.32 ns at tt
+and 4.92 ns at ff (input_tau_ns of the bootstrap bench, from the decay of the differential
+tracking error of b10 between 10 ns and 40 ns after the track edge, schematic bootstrap and
+drivers with the extracted array). A source of more than about 700 Ω therefore needs its
+own settling checked. The input draws a charge of the sampling capacitance times the change
 of the input since the previous sample at the start of every tracking phase.
 
 The design has no feedback amplifier and no self-biased block. The preamplifier is a

@@ -371,6 +371,19 @@ pull-down on as sample_in falls, about 2.5 ns before the bootstrap opens the inp
 and a 0.42/0.15 um pull-down dragged the dummy plate to 0.9 V under a gate at IN + 1.67 V.
 A 0.42/4 um pull-down loses that fight and leaves 1.84 V at ff.
 
+**The input switches closed before the drivers let go.** At the track edge sample_in both
+releases the drivers and closes the switches. With the bench's sources switching together,
+the b10 input switch turned on 0.05 to 0.13 ns before its driver turned off (ss and ff), and
+the sequencer's gates delay the release further, so the pin met a driver held at a rail.
+The bootstrap now takes TRACK through a thick inverter pair whose first stage discharges
+about 60 fF, and the release leads by 1.53 ns at ff and 4.18 ns at ss (schematic bootstrap
+and drivers, extracted array).
+
+**The sample_n inverter held 1.98135 V at ff over the power-up.** The bootstraps kick the
+track line about 1.5 mV above VDD at each track edge, and a 1.8 V inverter on VDD has no
+margin for it. The inverter is thick oxide, and its load is the thick inverters of the two
+dummy drivers.
+
 ## Leaner comparator and its layout
 
 **A 32 um input pair raised the noise at ff.** At a third of the former tail current the
