@@ -13,7 +13,15 @@ xbootp vdd 0 track pump ip gatep bootstrap
 xbootn vdd 0 track pump in gaten bootstrap
 
 * dummy pull-down while the inputs are not tracked, as in sar_core
-xsample_n_p sample_n track vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_ap sample_a track vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_an sample_a track 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdelay_r sample_a sample_r 0 sky130_fd_pr__res_high_po w=0.35 l=80
+xdelay_c sample_r 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdelay_bp sample_d sample_r vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_bn sample_d sample_r 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_n_pd sample_stack sample_d vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_n_p sample_n track sample_stack vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_n_nd sample_n sample_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsample_n_n sample_n track 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pin capacitors as in sar_core

@@ -314,10 +314,33 @@ devices and small circuits built from the change's description.
      - Row comparator_noise.
    * - The output constraint of 3 ns does not show that the drivers release before the
        bootstraps close the input switches, which takes about 0.5 ns at ff.
-     - noted
+     - serious
      - The bootstrap bench measures the order at the track edge for b10, whose pull-down is
-       the largest.
+       the largest, and found the switch closing 0.05 to 0.13 ns before the release at ss
+       and ff. The bootstrap now takes TRACK through a delay pair (next rows).
      - Row release_lead at every corner.
+   * - Track delay in the bootstrap. The delays are larger than first estimated and the hold
+       edge is the shorter one: in a rebuild from the change's description the track edge
+       waits 1.33 ns (ff, -40 C) to 4.26 ns (ss, 105 C) and the hold edge 0.97 to 3.32 ns.
+       The bottom plates then float for this delay and the bootstrap's own, up to about
+       6 ns at ss, not the 0.5 to 2 ns that the plan gives.
+     - noted
+     - The bootstrap's comment gives the measured range. The plates float against top
+       plates that VCM already holds.
+     - Row release_lead (1.53 ns at ff, 4.18 ns at ss) and the conversion rows.
+   * - At the hold edge sample_n is not delayed, so the dummy's weak pull-down joins the pin
+       to ground through the still closed dummy switch for 1 to 3.3 ns, drawing 8 to 12.5 uA
+       with the plate 18 to 21 mV below the pin.
+     - noted
+     - None, because it comes 31 ns after the sampling instant. The dummy driver is one of
+       the drivers that the stress figure covers.
+     - Row driver_stress at every corner and both start states.
+   * - A start state with the delay's capacitor node at ground would pulse track_i at t = 0.
+     - noted
+     - The adc and bootstrap benches start from an operating point with sample_in low,
+       which puts that node at VDD, and the power-up bench ramps every supply from 0 V,
+       where a rebuild showed track_i peaking at 0.32 to 0.38 V.
+     - Rows bootstrap_powerup_stress and bootstrap_powerup_thick_stress.
 
 Review of the built converter
 -----------------------------

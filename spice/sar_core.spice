@@ -35,10 +35,9 @@ xpa VDD VSS VREF IN VSS HI11 LO11 PA driver wsw=0.42 wp=1 wn=0.42
 xpb VDD VSS VREF IN VSS HI12 LO12 PB driver wsw=0.42 wp=1 wn=0.42
 
 * sampling dummy, pulled down only
-* sample_n turns its pull-down on about 2.5 ns before the bootstrap opens the input switch, so
-* the pull-down is 4 um long and loses that fight by about ten to one, which leaves the switch
-* 1.84 V from gate to plate at ff. It still settles its one unit in well under a nanosecond
-xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42 lpd=4
+* minimum pull-down, because its channel charge at turn-off lands on one unit and a 4 um long
+* device kicked the plate 0.5 V below ground while it floated for the bootstrap's track delay
+xbd VDD VSS VREF IN GATE VSS DUMMY_LO BD driver wsw=0.42 wp=0.42 wn=0.42
 .ends driver_bank
 
 .subckt sar_core VDD VSS VREF IBIAS VIP VIN CLK SAMPLE_IN SAMPLE_TOP PUMP HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 COMP
@@ -58,10 +57,20 @@ xdriversp VDD VSS VREF VIP gatep HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI
 xdriversn VDD VSS VREF VIN gaten LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LO8 LO9 LO10 LO11 LO12 HI0 HI1 HI2 HI3 HI4 HI5 HI6 HI7 HI8 HI9 HI10 HI11 HI12 sample_n bn10 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnpa bnpb bnd driver_bank
 
 * dummy pull-down while the inputs are not tracked
-* thick oxide, because a 1.8 V inverter on VDD holds the whole 1.98 V at ff and the bootstraps
-* kick sample_in a millivolt past VDD at each track edge. Its load is the thick LO inverters of
-* the two dummy drivers, and the slower edge only delays the dummy's pull-down
-xsample_n_p sample_n SAMPLE_IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sample_n falls with sample_in, so the dummy lets go of its plate before its switch closes,
+* and rises only once sample_d, sample_in delayed by about 8 ns at ff and 18 ns at ss, has
+* fallen too, so the pull-down takes the plate after the bootstrap has opened the switch rather
+* than fighting it. Thick oxide throughout, because a 1.8 V gate on VDD holds the whole 1.98 V
+* at ff and the bootstraps kick sample_in a millivolt past VDD at each track edge
+xdelay_ap sample_a SAMPLE_IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_an sample_a SAMPLE_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdelay_r sample_a sample_r VSS sky130_fd_pr__res_high_po w=0.35 l=80
+xdelay_c sample_r VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdelay_bp sample_d sample_r VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdelay_bn sample_d sample_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsample_n_pd sample_stack sample_d VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_n_p sample_n SAMPLE_IN sample_stack VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsample_n_nd sample_n sample_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsample_n_n sample_n SAMPLE_IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * arrays

@@ -123,16 +123,18 @@ class Deck:
         return nets
 
     def inverter_input(self, net, scope):
-        """The gate net of the inverter whose output is net inside scope, if there is one."""
+        """The input net that inverts at once onto net: the gate shared by an nmos and the pmos
+        whose drain is net, as in an inverter or the fast input of a nor."""
         lines = self.top if scope is None else self.cells[scope]["body"]
-        gates = {}
+        gates = {"n": set(), "p": set()}
         for line in lines:
             terminals = [w.lower() for w in line.split()[1:] if "=" not in w]
             match = re.fullmatch(r"sky130_fd_pr__([np])fet_(?:01v8\w*|g5v0d10v5)", terminals[-1]) if terminals else None
             if match and terminals[0] == net:
-                gates[match.group(1)] = terminals[1]
-        if len(gates) == 2 and gates["n"] == gates["p"]:
-            return gates["n"]
+                gates[match.group(1)].add(terminals[1])
+        shared = gates["n"] & gates["p"]
+        if len(shared) == 1:
+            return shared.pop()
         return None
 
     def controls(self):

@@ -385,4 +385,7 @@ Inputs are driven through 500 Ω, the clock has 200 ps edges, and VREF comes fro
 through 1 Ω and 1 nH. IBIAS is a 10 µA source from VDD. The comparator noise is a .noise
 estimate of the preamplifier integrated over its bandwidth, with the latch's own noise
 estimated from its integration phase and divided by the preamplifier gain, because ngspice
-has no periodic noise analysis. The crossings of the ranges are in doc/crossings.md.
+has no periodic noise analysis. Every front-end bench drives the track, top-plate, driver
+and pump controls on the sequencer's own clock edges, and the bootstrap bench runs the 114
+clocks of calibration before its conversions, as the converter does after every reset.
+The crossings of the ranges are in doc/crossings.md.

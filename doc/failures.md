@@ -384,6 +384,15 @@ track line about 1.5 mV above VDD at each track edge, and a 1.8 V inverter on VD
 margin for it. The inverter is thick oxide, and its load is the thick inverters of the two
 dummy drivers.
 
+**The dummy plate fell 0.5 V below ground at the track edge.** Once the bootstrap waited for
+its track delay, the dummy's 4 um long pull-down let go of its plate 1.5 to 4 ns before the
+switch closed, and its channel charge kicked the one-unit plate to -0.5 V, so the dummy's
+pull-up held 1.995 V from drain to source at tt (whole converter, every corner over 1.98 V
+but ss). The pull-down is minimum again, and sample_n rises only after a delayed copy of
+sample_in has fallen, so the pull-down takes the plate after the bootstrap has opened the
+switch instead of fighting it. The driver banks then read 1.7987 V at tt and 1.9739 V at ff
+from start 1.
+
 ## Leaner comparator and its layout
 
 **A 32 um input pair raised the noise at ff.** At a third of the former tail current the
