@@ -394,7 +394,7 @@ gives the finding, its severity, what was done, and the run that covers it.
        At the kit's mismatch many measurements land on an exact tie (v+ - v- = 2) from a
        pair-against-b6 balance, which rounding toward zero drops and a half code keeps as
        0.5, four times over in the b10 word. The sequencer keeps whole-code words.
-     - Stretch row model_dnl_tight (0.518 LSB, on signoff/pending); the half-code runs
+     - Stretch row model_dnl_tight (0.4446 LSB and met in the sign-off of af0575d); the half-code runs
        were made outside CI on a patched copy (model rows at 0.41 % and 2.8 %, 20 seeds).
    * - M5. A 'tool:' row that signoff can serve.
      - serious
@@ -506,7 +506,7 @@ against the front-end benches.
      - None yet.
    * - N9. Smaller faults of the documents.
      - minor
-     - The M1, M2 and M6 rows name the corners and figures of signoff/pending, the
+     - The M1, M2, M4 and M6 rows name the corners and figures of the sign-off, the
        README names the source of each figure (the array, preamplifier and latch
        extracted, the other blocks schematic), and the design failures say that the
        progress follower is ended by its process id. The crossings are rerun, the

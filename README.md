@@ -24,64 +24,73 @@ before rounding to 10 bits.
 
 The capacitor array, the preamplifier and the latch are drawn (layout/cdac.py with gdstk,
 layout/preamp.py and layout/latch.py with the kit's Magic generators), and every
-transistor bench of the converter simulates their extraction (Magic, capacitance with
-coupling). The bootstrap, drivers, bias, VCM and decoupling are still schematics with
-estimated wire loads. The real-number model takes its parameters from block runs at the
-same corner and mismatch seed, the extracted array's weights among them. The sequencer
-goes through the stock OpenROAD flow (sky130hd). The figures below come from the sign-off
-run of `.ci/run` on a clean clone of commit 56e1939 in a path with capitals and an empty
-HOME (its run folders are build/signoff/sar_adc/spec/BENCH/...). The corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C, passives low).
+transistor bench simulates their extraction (Magic, capacitance with coupling). The
+bootstrap, drivers, bias, VCM and decoupling are still schematics with estimated wire
+loads. The real-number model takes its parameters from block runs at the same corner and
+mismatch seed, the extracted array's weights among them. The sequencer goes through the
+stock OpenROAD flow (sky130hd). The figures below come from the sign-off run of `.ci/run`
+on a clean clone of commit af0575d in a path with capitals and an empty HOME (its run
+folders are build/signoff/sar_adc/spec/BENCH/...). The corners are tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, passives high) and ff (1.98 V, 105 C, passives low). In the Source column,
+extracted means the drawn blocks of the bench extracted (the array, preamplifier and latch
+in the whole converter and the comparator benches, the array and preamplifier in the
+front-end benches) with every other block as its schematic.
 
 | Row | Limit | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| Clocks from reset release to READY | at most 120 | 114 | every corner and start state | extracted array and comparator | adc |
-| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | ss; 0.5 LSB in three mismatch seeds at tt | extracted array and comparator | adc |
-| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.447 LSB | ss | extracted array and comparator | adc |
-| Calibration sets no range fault | 0 | 0 | every corner | extracted array and comparator | adc |
-| Each measured error with 3, 6 and 5 units added to b7, b8 and b10 | within 1 raw code | 0.989 raw code | tt | extracted array and comparator | adc |
-| Middle codes with those units added | at most 2 LSB | 0.502 LSB | tt | extracted array and comparator | adc |
-| Model with its noise off against the transistors, ten DC points | within 1 LSB | 1 LSB | tt | model and transistors | adc |
-| The same with the planted units, words within one raw code | within 1 LSB | 1 LSB | tt | model and transistors | adc |
-| Model DNL after calibration, 20 seeds at each corner | at most 0.75 LSB | 0.506 LSB | ss, seed 11 | model | model |
+| Clocks from reset release to READY | at most 120 | 114 | every corner and start state | extracted | adc |
+| Middle codes against the line through the end codes, after calibration | at most 2 LSB | 0.5 LSB | ss; 0.5 LSB in a mismatch seed at tt | extracted | adc |
+| Window-edge codes (common mode 0.65 V and 0.85 V) against the same line | at most 2 LSB | 0.684 LSB | tt | extracted | adc |
+| Calibration sets no range fault | 0 | 0 | every corner | extracted | adc |
+| Each measured error with 3, 6 and 5 units added to b7, b8 and b10 | within 1 raw code | 0.989 raw code | tt | extracted | adc |
+| Middle codes with those units added | at most 2 LSB | 0.502 LSB | tt | extracted | adc |
+| Model with its noise off against the transistors, ten DC points | within 1 LSB | 1 LSB | ss | model and extracted | adc |
+| The same with the planted units, words within one raw code | within 1 LSB | 1 LSB | tt | model and extracted | adc |
+| The model's own planted errors, calibration alone | within 1.5 raw codes | 1.105 raw codes | ff | model | model |
+| Model DNL after calibration, 20 seeds at each corner | at most 0.75 LSB | 0.445 LSB | ss, seed 16 | model | model |
 | Model missing codes, 20 seeds at each corner | 0 | 0 | every run | model | model |
-| Model SNDR, -1 dBFS at 479.9 kHz, 20 seeds at each corner | at least 57 dB | 59.53 dB | ss, seed 16 | model | model |
-| Model DNL, missing codes and SNDR at the 2.8 % unit mismatch of the kit's libs.ref models, 20 seeds at each corner | at most 0.75 LSB, 0, at least 57 dB | 0.584 LSB, 0, 59.06 dB | tt, seed 6 | model | model |
-| Model SNDR at tt, 20 seeds (stretch) | at least 60 dB | 59.89 dB, missed in 2 of 20 runs | tt, seed 4 | model | model |
-| Model DNL within 0.5 LSB (stretch) | at most 0.5 LSB | 0.506 LSB, missed in 2 of 60 runs | ss, seed 11 | model | model |
-| Model SNDR without mismatch, the row of the planted circuit fault | at least 57 dB | 60.68 dB | tt | model | model |
-| Comparator resolve time, 1 mV after a full-scale decision of the other sign | at most 8 ns | 3.89 ns | ss | extracted | comparator |
-| Comparator input-referred noise (.noise estimate, latch included) | at most 0.6 mV at ss, 105 C | 0.149 mV | ss, 105 C | extracted | comparator_noise |
-| Comparator noise at every corner (design target) | at most 0.25 mV | 0.178 mV | ff | extracted | comparator_noise |
+| Model SNDR, -1 dBFS at 479.9 kHz, 20 seeds at each corner | at least 57 dB | 59.89 dB | tt, seed 3 | model | model |
+| Model DNL, missing codes and SNDR at the 2.8 % unit mismatch of the kit's libs.ref models, 20 seeds at each corner | at most 0.75 LSB, 0, at least 57 dB | 0.484 LSB, 0, 58.93 dB | ss seed 8, every run, ff seed 15 | model | model |
+| Model SNDR at tt, 20 seeds (stretch) | at least 60 dB | 59.89 dB, missed in 1 of 20 runs | tt, seed 3 | model | model |
+| Model DNL within 0.5 LSB (stretch) | at most 0.5 LSB | 0.445 LSB | ss, seed 16 | model | model |
+| Model SNDR without mismatch, the row of the planted circuit fault | at least 57 dB | 60.69 dB | tt | model | model |
+| Comparator resolve time, 1 mV after a full-scale decision of the other sign | at most 8 ns | 4.18 ns | ss | extracted | comparator |
+| Comparator input-referred noise (.noise estimate, latch included) | at most 0.6 mV at ss, 105 C | 0.147 mV | ss, 105 C | extracted | comparator_noise |
+| Comparator noise at every corner (design target) | at most 0.25 mV | 0.176 mV | ff | extracted | comparator_noise |
 | Preamplifier gain, ff at 1.62 V | at least 5 | 6.77 | ff, 1.62 V | extracted | comparator_noise |
 | Preamplifier gain, ff, 105 C, 1.62 V, resistors high | at least 5 | 7.27 | that crossing | extracted | sar_adc_crossing configuration |
-| Comparator offset over 20 mismatch seeds | at most 50 mV | 5.26 mV | tt, seed 9 | extracted | comparator_offset |
-| Comparator device stress, held 0.2 ns, unrounded | at most 1.98 V | 2.029 V, not met | ff | extracted | comparator |
-| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.41 V | ss | schematic | bootstrap |
-| Bootstrap 1.8 V devices, held 0.2 ns, unrounded | at most 1.98 V | 1.838 V | ff | schematic | bootstrap |
-| The same at ff, -40 C | at most 1.98 V | 1.825 V | ff, -40 C | schematic | bootstrap |
-| The same over a power-up from 0 V | at most 1.98 V | 1.849 V | ff | schematic | bootstrap_powerup |
-| Bootstrap thick-oxide devices, in conversion and over the power-up | at most 5 V | 3.380 V | ff, power-up | schematic | bootstrap, bootstrap_powerup |
-| Driver banks, held 0.2 ns, unrounded | at most 1.98 V | 2.226 V, not met | ff | schematic | bootstrap |
-| DAC settling at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.045 raw code | ss | extracted array and comparator | dac_settling |
-| Top-plate leakage at the ends of the input range | at most 0.05 raw code | 0.0045 raw code | tt | extracted array and comparator | dac_settling |
+| Comparator offset over 20 mismatch seeds | at most 50 mV | 5.80 mV | tt, seed 10 | extracted | comparator_offset |
+| Comparator device stress, held 0.2 ns, unrounded | at most 1.98 V | 2.0071 V, not met | ff | extracted | comparator |
+| Input switch gate drive tracking 1.5 V | at least 1.2 V | 1.415 V | ss | extracted | bootstrap |
+| Drivers' release ahead of the input switches closing, b10 at the track edge | at least 0 ns | 1.53 ns | ff | extracted | bootstrap |
+| Bootstrap 1.8 V devices, held 0.2 ns, unrounded | at most 1.98 V | 1.8381 V | ff | extracted | bootstrap |
+| The same at ff, -40 C | at most 1.98 V | 1.8261 V | ff, -40 C | extracted | bootstrap |
+| Bootstrap thick-oxide devices, in conversion and over the power-up | at most 5 V | 3.381 V | ff, power-up | extracted | bootstrap, bootstrap_powerup |
+| Driver banks over calibration and conversion, held 0.2 ns, unrounded | at most 1.98 V | 1.9739 V | ff, start 1 | extracted | adc |
+| Driver banks' thick-oxide inverters | at most 5 V | 1.983 V | ff, start 1 | extracted | adc |
+| Over a power-up from 0 V: bootstrap, drivers, VCM, preamplifier, bias and decoupling, each a row | at most 1.98 V | 1.8485, 1.8503, 1.6337, 1.2472, 1.0669, 1.5006 V | ff (the preamplifier at ss) | extracted | bootstrap_powerup |
+| The thick-oxide sample_n stage over the power-up | at most 5 V | 2.154 V | ff | extracted | bootstrap_powerup |
+| DAC settling at the latch instant, pair and b6 to b0 steps | at most 0.25 raw code | 0.046 raw code | ss | extracted | dac_settling |
+| Top-plate leakage at the ends of the input range | at most 0.05 raw code | 0.0077 raw code | tt | extracted | dac_settling |
 | Uncalibrated weights (b6 to b0, pair) against their ideal shares | at most 0.25 raw code | 0.064 raw code | ff | extracted array | cdac configuration |
-| Preamplifier gain alone, and latch resolve time for 5 mV alone | at least 5, at most 8 ns | 6.97, 4.02 ns | ff, ss | extracted | preamp and latch configurations |
-| Total power at 1 MS/s, logic from the flow's report | at most 500 uW | 354.6 uW (153.2 analog, 201.5 logic) | tt | extracted blocks and flow | power |
+| Preamplifier gain alone, and latch resolve time for 5 mV alone | at least 5, at most 8 ns | 6.97, 4.32 ns | ff, ss | extracted | preamp and latch configurations |
+| Total power at 1 MS/s, logic from the flow's report | at most 500 uW | 351.9 uW | tt | extracted blocks and flow | power |
 | Sequencer testbench around the model, and the reset test | 0 failures, 0 unknown outputs | 0, 0 | Icarus | RTL and model | logic |
-| Routed sequencer: route violations, worst setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 1.231 ns, 0.116 ns | setup at the slow library corner, hold at the fast one | flow | flow |
+| Routed sequencer: route violations, worst setup and hold slack at the slow and fast corners, 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 0.541 ns, 0.099 ns | setup at the slow library corner, hold at the fast one | flow | flow |
 
-Two rows of the project's own are not met and stand on signoff/pending with their
-figures. The comparator's stress row, judged now on the unrounded figure, reads 2.029 V at
-ff, where a latch node kicked below ground at the reset edge leaves an output-inverter
-device a few tens of millivolts over the supply for longer than 0.2 ns. The driver banks
-read 2.226 V at ff, because the bottom plates float and are pulled below ground between
-the release of the drivers and the closing of the input switches. Every row of the
-specification is met. The bootstrap now meets its stress rows at every corner, the
-crossings and over a power-up, because every device of it that holds a whole supply is
-thick oxide. The preamplifier runs on a third of its former current and saves 48 uW.
-Offset and gain error are given before any trim and bind nothing. The datasheet gives
-them with every other figure.
+One row of the project's own is not met and stands on signoff/pending with its figure.
+The comparator's stress row reads 2.0071 V at ff, where the falling clock edge kicks the
+latch's floating outputs to -0.12 V while an output-inverter pmos holds VDD. An equalizing
+switch between lp and ln, a grounded shield between their wires and thick-oxide output
+inverters were each drawn and run, and the latch keeps the first two with wider
+output-inverter pmos. The stretch row of the model's SNDR at tt misses in one of 20 runs
+(59.894 dB), and the drawn array is over the plan's goals for its area and its in-array
+coupling; these stand on signoff/pending too. Every row of the specification is met. The drivers now hold every
+device within 1.98 V at every corner, because their gates swing between ground and VREF
+through thick-oxide inverters, and the drivers release the bottom plates before the input
+switches close, because the bootstrap waits for a short delay on its track input. Offset
+and gain error are given before any trim and bind nothing. The datasheet gives them with
+every other figure.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. Every row not yet
 met is listed with its reason in signoff/pending, which CI prints. The datasheet,
@@ -100,9 +109,10 @@ python3-numpy for the system python, pip for any other), and the benches run in
 build/venv, which `make` builds with pytest, gdstk, numpy and matplotlib (pinned in
 requirements.txt). Both commands below first check their tools and the kit, and stop with
 one line such as `setup: missing tool: ngspice is not on PATH` or `setup: PDK_ROOT is not
-set` when one is missing.
+set` when one is missing, or when the checkout path holds whitespace, which the stock
+OpenROAD flow cannot take.
 
-The converter at the typical corner, with the drawn blocks built first:
+The converter at the typical corner, with the drawn blocks and the model built first:
 
     make adc
 
@@ -112,33 +122,47 @@ then the model's block runs and the model at the same DC points. It ends by prin
 table (build/signoff/adc_tt/spec/table.md) and exits with status 0 when every row of the
 bench is met at tt. A run writes into build/signoff/adc_tt.new, which replaces the last
 complete results only when the run completes. Ctrl-C ends every ngspice run it started and
-leaves the last complete results in place. From a fresh clone of commit 56e1939 in a path
-with capitals and with an empty HOME it took 6 minutes 2 seconds on 8 cores, with a CI
-run beside it and the set-up of build/venv included, met the ten rows of the bench and
-exited with status 0.
+leaves the last complete results in place. @ADCRUN@
 
 Every test and the whole sign-off, as CI runs it:
 
     make test
 
-`.ci/run` installs what is missing and calls `make test`, which runs the measurement and
-set-up tests, the sequencer's testbench and synthesis check, and `signoff run` on every
-configuration in signoff/ (cdac, preamp and latch of kind analog, sar_adc and
-sar_adc_crossing of kind models), then prints signoff/pending. On a clean clone of commit
-56e1939 in a path with capitals and with an empty HOME, with `make adc` running beside it,
-it took 3538 s (59 minutes) on 8 cores, well over the aim of 30 minutes: the sar_adc
-sign-off alone takes 2839 s for its spec rows, of which the 121 model runs (two sets of 20
-seeds at each corner) and twelve whole-converter runs are the most, and 643 s for its four
-planted faults. It ended SIGNOFF OPEN for sar_adc, with 37 of 39 spec items met, the two
-stress rows of the comparator and the drivers open on signoff/pending and all four planted
-faults caught, and SIGNOFF PASS for cdac, preamp, latch and sar_adc_crossing, with the
-planted layout faults of cdac and preamp caught.
+`.ci/run` installs what is missing and calls `make test`, which builds the model once,
+runs the measurement, set-up and bench-edge tests, the sequencer's testbench and synthesis
+check, and `signoff run` on every configuration in signoff/ (cdac, preamp and latch of kind
+analog, sar_adc and sar_adc_crossing of kind models), printing the wall and CPU time of
+each, and then prints signoff/pending. On a clean clone of commit af0575d in a path with capitals and with
+an empty HOME, beside a copy of shared/, it passed (exit status 0) in 2256 s (37.6
+minutes) on 8 cores and 228 CPU minutes (13,388 s user, 307 s system); `make crossings`
+ran beside it for its last eight minutes. That misses both aims of the sign-off, 30
+minutes and 150 CPU minutes. The configurations took:
+
+| Configuration | Wall | CPU |
+|---|---|---|
+| cdac, latch, preamp | 13 s, 5 s, 11 s | 20 s, 15 s, 15 s |
+| sar_adc | 2167 s | 13,588 s |
+| sar_adc_crossing | 9 s | 7 s |
+
+Within sar_adc, under the full load of the run, the twelve whole-converter runs took a
+median of 497 s each (97 minutes in all, with the model's comparison at the same DC points
+inside each), the 124 model runs a median of 32 s (69 minutes; the block runs 25 CPU s and
+the model itself 6 CPU s), the four bootstrap runs 408 s each (27 minutes, now with the 114
+clocks of calibration before their conversions), the three power-up runs 188 s each, the
+flow 456 s, the power run 445 s and the 20 offset seeds 17 s each, with 104 s for the four
+planted faults. A model run took about 95 s before the model was built once and its block
+runs were cut, and the sign-off took 3210 s and about 300 CPU minutes. A whole-converter run
+stays above its aim of 5 CPU minutes, and the model runs above 25 CPU s, so the budget is
+not met and no row, corner, seed count or limit was removed for it. It ended SIGNOFF OPEN
+for sar_adc, with 47 of 48 spec items met, comparator_stress open on signoff/pending and
+all four planted faults caught, and SIGNOFF PASS for cdac, preamp, latch and
+sar_adc_crossing, with the planted layout faults of cdac and preamp caught.
 
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each
-block's short benches at the crossings of the ranges), `make flow` and `make area` (the
-sequencer's flow alone and the area report), and `make plots` (the datasheet's tables
-and curves from the last sign-off).
+block's short benches at the crossings of the ranges, the power-up bench among them),
+`make flow` and `make area` (the sequencer's flow alone and the area report), and
+`make plots` (the datasheet's tables and curves from the last sign-off).
 
 ## Tools
 
@@ -166,7 +190,7 @@ and curves from the last sign-off).
 | benches/ | ngspice decks, the whole-converter and model bench scripts, the model's block runs, the stress figure, and the crossings configuration |
 | tables/ | gm/ID, ID/W, fT and gm/gds tables of the 1.8 V devices, with their generator |
 | signet_sar/ | measurements: DC points, code density, coherent FFT, code records and the area report |
-| tests/ | measurement, set-up and model-parameter tests, the sequencer's testbench and the planted faults |
+| tests/ | measurement, set-up, bench-edge and model-parameter tests, the sequencer's testbench and the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the set-up check, the run of make adc and its progress follower |
 | doc/ | datasheet with its curves and their generators (characteristics.py, plots.py), measurements, design review, crossings and design failures |

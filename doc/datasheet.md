@@ -167,43 +167,43 @@ Power at tt, 1.8 V, 27 C and 1 MS/s, from the run in build/signoff/sar_adc/spec/
 
 | Block | Power (uW) |
 |---|---|
-| bootstrap switches, both sides | 10.3 |
-| bottom-plate drivers, from VDD and VREF | 28.1 |
+| bootstrap switches, both sides | 11.0 |
+| bottom-plate drivers, from VDD and VREF | 27.8 |
 | VCM divider and top-plate switches | 55.4 |
-| VREF decoupling | 0.0 |
+| VREF decoupling | -0.0 |
 | bias mirror, with IBIAS at its pin voltage | 28.1 |
 | preamplifier | 23.6 |
-| latch, SR latch and clock buffer | 7.7 |
-| sequencer, from the flow's report | 201.5 |
-| total | 354.6 |
+| latch, SR latch and clock buffer | 8.6 |
+| sequencer, from the flow's report | 196.7 |
+| total | 351.9 |
 
 The sequencer through the stock OpenROAD flow at 16 MHz, from the run in build/signoff/sar_adc/spec/flow/tt.
 
 | Figure | Value | Unit |
 |---|---|---|
 | Detailed-route violations | 0 |  |
-| Worst setup slack, slow and fast corners, 5 % derate | 1.231 | ns |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.116 | ns |
-| Standard cells, without fill and taps | 1277 |  |
-| Standard-cell area | 9838 | um2 |
-| Core area | 22572 | um2 |
-| Power at tt over 64 conversions at 1 MS/s | 201.5 | uW |
+| Worst setup slack, slow and fast corners, 5 % derate | 0.541 | ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.099 | ns |
+| Standard cells, without fill and taps | 1321 |  |
+| Standard-cell area | 9944 | um2 |
+| Core area | 22778 | um2 |
+| Power at tt over 64 conversions at 1 MS/s | 196.7 | uW |
 
 Area from build/gds/cdac.gds and build/signoff/sar_adc/spec/flow/tt/flow/logs/sky130hd/sar_logic/base/6_report.json.
 
 | Block | Instances | Area (um2) | Source | Note |
 |---|---|---|---|---|
 | cdac | 2 | 42,500.7 | drawn | top cell bounding box 145.7 um x 145.9 um in build/gds/cdac.gds, times 2, one each side |
-| sar_logic | 1 | 23,606.8 | from the flow | finish__design__die__area in build/signoff/sar_adc/spec/flow/tt/flow/logs/sky130hd/sar_logic/base/6_report.json |
-| bootstrap | 2 | 1,905.3 | estimate from devices |  |
-| driver_bank | 2 | 70.2 | estimate from devices |  |
+| sar_logic | 1 | 23,994.0 | from the flow | finish__design__die__area in build/signoff/sar_adc/spec/flow/tt/flow/logs/sky130hd/sar_logic/base/6_report.json |
+| bootstrap | 2 | 1,976.2 | estimate from devices |  |
+| driver_bank | 2 | 145.4 | estimate from devices |  |
 | vcm | 1 | 3,029.9 | estimate from devices |  |
 | decap | 1 | 24,000.0 | estimate from devices |  |
 | bias | 1 | 182.8 | estimate from devices |  |
 | preamp | 1 | 523.0 | estimate from devices |  |
-| latch | 1 | 14.4 | estimate from devices |  |
-| sar_core (own devices) | 1 | 1,800.4 | estimate from devices |  |
-| total | | 97,633.5 | | 0.0976 mm2 |
+| latch | 1 | 15.2 | estimate from devices |  |
+| sar_core (own devices) | 1 | 1,937.5 | estimate from devices |  |
+| total | | 98,304.7 | | 0.0983 mm2 |
 
 drawn: cdac
 from the flow: sar_logic
@@ -215,7 +215,7 @@ rule of the estimates: MOS 2 x W x L, res_high_po w x (l + 2 x 2.2 um), MIM w x 
 ## Characteristics
 
 The tables below come from the sign-off run of `.ci/run` on a clean clone of commit
-56e1939, whose build/signoff folder they name (doc/characteristics.py regenerates them
+af0575d, whose build/signoff folder they name (doc/characteristics.py regenerates them
 from such a folder). The transistor figures simulate the extracted capacitor array,
 preamplifier and latch, with every other block as a schematic with estimated wire loads.
 The model figures come from the model bench at the same corners, whose parameters (each
@@ -244,42 +244,44 @@ Transistor figures, the capacitor array, preamplifier and latch extracted and ev
 |---|---|---|---|---|
 | Calibration time from reset release | 114 (114) | 114 (114) | 114 (114) | clocks |
 | Middle codes against the end-point line | 0.001 (0.001) | 0.500 (0.500) | 0.001 (0.001) | LSB |
-| Window-edge code at 0.65 V common mode | 0.316 (0.316) | 0.447 (0.447) | 0.316 (0.316) | LSB |
+| Window-edge code at 0.65 V common mode | 0.684 (0.684) | 0.447 (0.447) | 0.316 (0.316) | LSB |
 | Window-edge code at 0.85 V common mode | 0.316 (0.316) | 0.447 (0.447) | 0.316 (0.316) | LSB |
-| Model against transistors, noise off | 1 (1) | 1 (1) | 0 (0) | LSB |
+| Model against transistors, noise off | 0 (0) | 1 (1) | 0 (0) | LSB |
 | Offset before trim | 0.50 (0.50) | 0.00 (0.00) | 0.50 (0.50) | LSB |
 | Gain error before trim | 0.12 (0.12) | 0.02 (0.02) | 0.12 (0.12) | % |
-| Comparator resolve time, 1 mV | 1.88 | 3.89 | 1.34 | ns |
-| Comparator input-referred noise | 0.138 | 0.104 | 0.178 | mV rms |
+| Comparator resolve time, 1 mV | 2.05 | 4.18 | 1.48 | ns |
+| Comparator input-referred noise | 0.136 | 0.103 | 0.176 | mV rms |
 | Preamplifier gain | 8.17 | 9.34 | 7.14 | V/V |
-| DAC settling at the latch instant | 0.0014 | 0.0454 | 0.0024 | raw codes |
-| Top-plate leakage at the ends of the range | 0.0045 | 0.0020 | 0.0037 | raw codes |
-| Attenuation at the top plates | 0.887 | 0.901 | 0.867 |  |
-| Input switch gate drive at 1.5 V input | 1.55 | 1.41 | 1.67 | V |
-| Largest device voltage, bootstrap | 1.684 | 1.597 | 1.838 | V |
+| DAC settling at the latch instant | 0.0012 | 0.0462 | 0.0027 | raw codes |
+| Top-plate leakage at the ends of the range | 0.0077 | 0.0023 | 0.0034 | raw codes |
+| Attenuation at the top plates | 0.888 | 0.901 | 0.834 |  |
+| Input switch gate drive at 1.5 V input | 1.55 | 1.42 | 1.67 | V |
+| Largest device voltage, bootstrap | 1.684 | 1.598 | 1.838 | V |
 | Largest device voltage, bootstrap over a power-up | 1.691 | 1.597 | 1.849 | V |
-| Largest device voltage, comparator | 1.849 | 1.685 | 2.029 | V |
-| Largest thick-oxide device voltage, bootstrap (rating 5 V) | 3.354 | 3.316 | 3.333 | V |
-| Largest device voltage, driver banks | 2.145 | 2.013 | 2.226 | V |
-| Largest device voltage, driver pull-ups | 1.901 | 1.674 | 2.071 | V |
-| Analog power (VDD, VREF and IBIAS) | 153.2 |  |  | uW |
-| Logic power (flow report) | 201.5 |  |  | uW |
-| Total power | 354.6 |  |  | uW |
-| Comparator offset, 20 mismatch seeds, worst (median) | 5.26 (1.08) | | | mV |
-| Middle codes, 3 mismatch seeds | 0.500 (0.001) | | | LSB |
+| Largest device voltage, comparator | 1.866 | 1.734 | 2.007 | V |
+| Largest thick-oxide device voltage, bootstrap (rating 5 V) | 3.354 | 3.315 | 3.332 | V |
+| Largest device voltage, driver banks, whole converter | 1.799 (1.756) | 1.910 (1.910) | 1.974 (1.908) | V |
+| Largest device voltage, driver pull-ups, whole converter | 1.730 (1.689) | 1.652 (1.652) | 1.777 (1.715) | V |
+| Largest thick-oxide device voltage, driver banks (rating 5 V) | 1.803 (1.802) | 1.691 (1.691) | 1.983 (1.982) | V |
+| Drivers' release ahead of the input switch, b10 | 2.33 | 4.18 | 1.53 | ns |
+| Analog power (VDD, VREF and IBIAS) | 155.2 |  |  | uW |
+| Logic power (flow report) | 196.7 |  |  | uW |
+| Total power | 351.9 |  |  | uW |
+| Comparator offset, 20 mismatch seeds, worst (median) | 5.80 (1.58) | | | mV |
+| Middle codes, 3 mismatch seeds | 0.500 (0.500) | | | LSB |
 
 Model figures over the mismatch seeds of each corner, worst (median), from the runs in build/signoff/sar_adc/spec/model.
 
 | Model, signoff's MIM mismatch | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| DNL after calibration | 0.474 (0.134) | 0.506 (0.228) | 0.360 (0.258) | LSB |
-| INL after calibration | 0.306 (0.125) | 0.354 (0.145) | 0.298 (0.214) | LSB |
+| DNL after calibration | 0.410 (0.136) | 0.445 (0.192) | 0.374 (0.253) | LSB |
+| INL after calibration | 0.300 (0.130) | 0.239 (0.114) | 0.281 (0.215) | LSB |
 | Missing codes | 0 (0) | 0 (0) | 0 (0) | codes |
-| SNDR, -1 dBFS near 480 kHz | 59.89 (60.71) | 59.53 (60.71) | 59.94 (60.29) | dB |
-| SFDR | 70.3 (80.4) | 69.2 (79.4) | 70.4 (74.4) | dB |
-| ENOB | 9.66 (9.79) | 9.60 (9.79) | 9.66 (9.72) | bits |
-| Offset before trim | 2.14 (0.62) | 1.71 (0.74) | 3.34 (0.85) | LSB |
-| Gain error before trim | 0.12 (0.04) | 0.12 (0.04) | 0.16 (0.04) | % |
+| SNDR, -1 dBFS near 480 kHz | 59.89 (60.71) | 60.40 (60.81) | 59.90 (60.29) | dB |
+| SFDR | 71.4 (81.0) | 74.0 (81.7) | 71.5 (74.5) | dB |
+| ENOB | 9.66 (9.79) | 9.74 (9.81) | 9.66 (9.72) | bits |
+| Offset before trim | 1.69 (0.62) | 1.29 (0.50) | 1.88 (0.61) | LSB |
+| Gain error before trim | 0.11 (0.04) | 0.12 (0.04) | 0.15 (0.04) | % |
 | Counting error of one code's DNL | 0.044 (0.044) | 0.044 (0.044) | 0.044 (0.044) | LSB |
 | Mismatch seeds | 20 | 20 | 20 | |
 
@@ -287,36 +289,16 @@ Model figures with a unit mismatch of 2.8 %/sqrt(area), worst (median), from the
 
 | Model, 2.8 % unit mismatch | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| DNL after calibration | 0.584 (0.301) | 0.472 (0.338) | 0.430 (0.287) | LSB |
-| INL after calibration | 0.461 (0.268) | 0.453 (0.295) | 0.395 (0.318) | LSB |
+| DNL after calibration | 0.419 (0.249) | 0.484 (0.294) | 0.466 (0.311) | LSB |
+| INL after calibration | 0.373 (0.257) | 0.425 (0.278) | 0.528 (0.267) | LSB |
 | Missing codes | 0 (0) | 0 (0) | 0 (0) | codes |
-| SNDR, -1 dBFS near 480 kHz | 59.06 (60.33) | 59.52 (60.19) | 59.46 (60.12) | dB |
-| SFDR | 68.0 (76.7) | 68.3 (75.5) | 69.8 (74.4) | dB |
-| ENOB | 9.52 (9.73) | 9.60 (9.71) | 9.58 (9.69) | bits |
-| Offset before trim | 3.36 (0.64) | 1.37 (0.79) | 3.13 (1.00) | LSB |
-| Gain error before trim | 0.56 (0.09) | 0.24 (0.05) | 0.31 (0.13) | % |
+| SNDR, -1 dBFS near 480 kHz | 59.82 (60.39) | 59.68 (60.29) | 58.93 (60.25) | dB |
+| SFDR | 70.8 (77.1) | 70.2 (76.0) | 68.2 (74.7) | dB |
+| ENOB | 9.64 (9.74) | 9.62 (9.72) | 9.50 (9.72) | bits |
+| Offset before trim | 2.73 (0.54) | 1.41 (0.60) | 3.21 (1.03) | LSB |
+| Gain error before trim | 0.56 (0.09) | 0.24 (0.06) | 0.30 (0.08) | % |
 | Counting error of one code's DNL | 0.044 (0.044) | 0.044 (0.044) | 0.044 (0.044) | LSB |
 | Mismatch seeds | 20 | 20 | 20 | |
-
-Extracted array alone, from the runs in build/signoff/cdac/spec.
-
-| Figure of the extracted array | tt | ss | ff |
-|---|---|---|---|
-| error_b0_codes | -0.006 | -0.005 | -0.008 |
-| error_b1_codes | -0.015 | -0.012 | -0.019 |
-| error_b2_codes | -0.029 | -0.023 | -0.038 |
-| error_b3_codes | -0.039 | -0.030 | -0.051 |
-| error_b4_codes | -0.034 | -0.027 | -0.045 |
-| error_b5_codes | -0.049 | -0.038 | -0.064 |
-| error_b6_codes | -0.030 | -0.023 | -0.039 |
-| error_b7_codes | -0.114 | -0.089 | -0.149 |
-| error_b8_codes | -0.135 | -0.104 | -0.175 |
-| error_b9_codes | 0.917 | 0.714 | 1.198 |
-| error_b10_codes | -0.460 | -0.359 | -0.602 |
-| error_bd_codes | -0.006 | -0.005 | -0.008 |
-| parasitic_share | 0.026 | 0.020 | 0.033 |
-| unit_ff | 2.838 | 3.650 | 2.174 |
-| worst_error_codes | 0.049 | 0.038 | 0.064 |
 
 <!-- end of the characteristics tables -->
 

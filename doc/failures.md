@@ -393,6 +393,13 @@ sample_in has fallen, so the pull-down takes the plate after the bootstrap has o
 switch instead of fighting it. The driver banks then read 1.7987 V at tt and 1.9739 V at ff
 from start 1.
 
+**The bootstrap bench's dummy fights its switch at the hold edge.** The bench drives each
+dummy driver from a source at the sequencer's sample_n edges, without the analog core's
+delayed sample_n, so its minimum pull-down takes the plate while the switch is still on and
+the bench's own driver group reads 2.015 V at ff. That group is printed and judged by no
+row. The driver banks are judged in the whole converter, where sample_n is the core's own
+(1.9739 V at ff).
+
 ## Leaner comparator and its layout
 
 **A 32 um input pair raised the noise at ff.** At a third of the former tail current the
