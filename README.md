@@ -135,11 +135,13 @@ Every test and the whole sign-off, as CI runs it:
 runs the measurement, set-up and bench-edge tests, the sequencer's testbench and synthesis
 check, and `signoff run` on every configuration in signoff/ (cdac, preamp and latch of kind
 analog, sar_adc and sar_adc_crossing of kind models), printing the wall and CPU time of
-each, and then prints signoff/pending. On a clean clone of commit af0575d in a path with capitals and with
-an empty HOME, beside a copy of shared/, it passed (exit status 0) in 2256 s (37.6
-minutes) on 8 cores and 228 CPU minutes (13,388 s user, 307 s system); `make crossings`
-ran beside it for its last eight minutes. That misses both aims of the sign-off, 30
-minutes and 150 CPU minutes. The configurations took:
+each, and then prints signoff/pending.
+
+On a clean clone of commit af0575d in a path with capitals and with an empty HOME, beside a
+copy of shared/, it passed (exit status 0) in 2256 s (37.6 minutes) on 8 cores and 228 CPU
+minutes (13,388 s user and 307 s system). `make crossings` ran beside it for its last
+eight minutes. That misses both aims of the sign-off, 30 minutes and 150 CPU minutes. The
+configurations took:
 
 | Configuration | Wall | CPU |
 |---|---|---|
@@ -147,19 +149,21 @@ minutes and 150 CPU minutes. The configurations took:
 | sar_adc | 2167 s | 13,588 s |
 | sar_adc_crossing | 9 s | 7 s |
 
-Within sar_adc, under the full load of the run, the twelve whole-converter runs took a
-median of 497 s each (97 minutes in all, with the model's comparison at the same DC points
-inside each), the 124 model runs a median of 32 s (69 minutes; the block runs 25 CPU s and
-the model itself 6 CPU s), the four bootstrap runs 408 s each (27 minutes, now with the 114
-clocks of calibration before their conversions), the three power-up runs 188 s each, the
-flow 456 s, the power run 445 s and the 20 offset seeds 17 s each, with 104 s for the four
-planted faults. A model run took about 95 s before the model was built once and its block
-runs were cut, and the sign-off took 3210 s and about 300 CPU minutes. A whole-converter run
-stays above its aim of 5 CPU minutes, and the model runs above 25 CPU s, so the budget is
-not met and no row, corner, seed count or limit was removed for it. It ended SIGNOFF OPEN
-for sar_adc, with 47 of 48 spec items met, comparator_stress open on signoff/pending and
-all four planted faults caught, and SIGNOFF PASS for cdac, preamp, latch and
-sar_adc_crossing, with the planted layout faults of cdac and preamp caught.
+Each run of sar_adc is one ngspice or model process on one core, so under the full load of
+the sign-off its wall time is about its CPU time. Measured from the files of each run
+folder, the twelve whole-converter runs took a median of 497 s (97 minutes in all, with the
+model's comparison at the same DC points inside each run) and the 124 model runs a median
+of 32 s (69 minutes, of which 25 CPU s are block runs and 6 CPU s the model itself). The four
+bootstrap runs took 408 s each, now with the 114 clocks of calibration before their
+conversions, the three power-up runs 188 s each, the flow 456 s, the power run 445 s, the
+20 offset seeds 17 s each and the four planted faults 104 s. A model run took about 95 s
+before the model was built once and its block runs were cut, and the sign-off of 50a8fb6
+took 3210 s and about 300 CPU minutes. A whole-converter run stays above its aim of 5 CPU
+minutes and a model run above 25 CPU s, so the budget is not met. No row, corner, seed count
+or limit was removed for it. The run ended SIGNOFF OPEN for sar_adc, with 47 of 48 spec
+items met, comparator_stress open on signoff/pending and all four planted faults caught,
+and SIGNOFF PASS for cdac, preamp, latch and sar_adc_crossing, with the planted layout
+faults of cdac and preamp caught.
 
 Longer runs are make targets outside CI: `make margin` (the model's 20 seeds at each
 corner with the 2.8 % unit mismatch of the kit's libs.ref models), `make crossings` (each
