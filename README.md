@@ -29,8 +29,8 @@ bootstrap, drivers, bias, VCM and decoupling are still schematics with estimated
 loads. The real-number model takes its parameters from block runs at the same corner and
 mismatch seed, the extracted array's weights among them. The sequencer goes through the
 stock OpenROAD flow (sky130hd). The figures below come from the sign-off run of `.ci/run`
-on a clean clone of commit af0575d in a path with capitals and an empty HOME (its run
-folders are build/signoff/sar_adc/spec/BENCH/...). The corners are tt (1.8 V, 27 C), ss
+on a clean clone of commit af0575d in a path with capitals (its run folders are
+build/signoff/sar_adc/spec/BENCH/...). The corners are tt (1.8 V, 27 C), ss
 (1.62 V, -40 C, passives high) and ff (1.98 V, 105 C, passives low). In the Source column,
 extracted means the drawn blocks of the bench extracted (the array, preamplifier and latch
 in the whole converter and the comparator benches, the array and preamplifier in the
@@ -137,10 +137,12 @@ check, and `signoff run` on every configuration in signoff/ (cdac, preamp and la
 analog, sar_adc and sar_adc_crossing of kind models), printing the wall and CPU time of
 each, and then prints signoff/pending.
 
-On a clean clone of commit af0575d in a path with capitals and with an empty HOME, beside a
-copy of shared/, it passed (exit status 0) in 2256 s (37.6 minutes) on 8 cores and 228 CPU
-minutes (13,388 s user and 307 s system). `make crossings` ran beside it for its last
-eight minutes. That misses both aims of the sign-off, 30 minutes and 150 CPU minutes. The
+On a clean clone of commit af0575d in a path with capitals, beside a copy of shared/, it
+passed (exit status 0) in 2256 s (37.6 minutes) on 8 cores and 228 CPU minutes (13,388 s
+user and 307 s system). Its HOME held only what an earlier run from an empty HOME had left
+there, and `make crossings` ran beside it for its last eight minutes. A second run on a
+clean clone of commit 53478fd, alone and with an empty HOME, passed in 2382 s
+and 261 CPU minutes, with the same verdicts. That misses both aims of the sign-off, 30 minutes and 150 CPU minutes. The
 configurations took:
 
 | Configuration | Wall | CPU |
