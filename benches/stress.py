@@ -30,8 +30,13 @@ def fail(message):
 
 
 def logical_lines(path):
+    return text_lines(path.read_text())
+
+
+def text_lines(text):
+    """SPICE lines with comments dropped and continuations joined."""
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.strip()
         if not line or line.startswith("*"):
             continue

@@ -1,11 +1,16 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import stress  # noqa: E402
+
 PERIOD = 62.5e-9
 HALF = PERIOD / 2
 VDD = 1.8
@@ -36,17 +41,7 @@ BENCHES = {
 }
 
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+logical_lines = stress.text_lines
 
 
 def ports_of(path, cell):
